@@ -1,0 +1,51 @@
+SHELL := /bin/bash
+BUILD := build
+PYTHON ?= build/venv/bin/python
+IVERILOG ?= iverilog
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+RTL := rtl/tismira_cal.sv
+COSIM := $(BUILD)/rtl/tismira_cal_cosim.vvp
+
+.PHONY: all calibrate test check signoff clean
+
+all: $(COSIM)
+
+# SEQUENCER FOR D_COSIM
+$(COSIM): $(RTL) rtl/tismira_cal_cosim.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# MAIN JOB
+calibrate: all
+	signoff sim signoff/tismira.toml calibrate --corner tt --samples 0
+
+# PYTHON ENVIRONMENT
+build/venv/bin/python: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q --no-cache-dir -r requirements.txt
+	@touch $@
+
+# OWN TESTS
+test: all $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+# signoff exits 0 for PARTIAL too, so the verdict line is read as well.
+signoff: all
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config | tee $(BUILD)/signoff.$$(basename $$config .toml).log; \
+	  verdict=$$(tail -n 1 $(BUILD)/signoff.$$(basename $$config .toml).log); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "$$config: $$verdict"; status=1 ;; \
+	  esac; \
+	done; \
+	exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

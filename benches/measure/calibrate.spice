@@ -1,0 +1,104 @@
+.control
+* EDGES
+* A measure that fails keeps the value it had, so each starts from an impossible one.
+let t_reset = -1
+let t_done = -1
+let t_edge = -1
+meas tran t_reset when v(rst_n)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
+if t_reset > 0
+  meas tran t_edge when v(clk)=0.9 rise=1 td=$&t_reset
+end
+
+if t_reset > 0 & t_done > t_reset & t_edge > 0
+  * CYCLES FROM RESET RELEASE TO DONE
+  let cycles = 1 + floor((t_done - t_edge) / 1u + 0.5)
+  echo "cycles = $&cycles"
+
+  * BRANCH CURRENTS OVER THE LAST 10 US
+  let t_end = t_done + 20u
+  let t_window = t_end - 10u
+  let currents = vector(4) * 0 - 1
+  let i0 = -1
+  let i1 = -1
+  let i2 = -1
+  let i3 = -1
+  meas tran i0 avg i(vout0) from=$&t_window to=$&t_end
+  meas tran i1 avg i(vout1) from=$&t_window to=$&t_end
+  meas tran i2 avg i(vout2) from=$&t_window to=$&t_end
+  meas tran i3 avg i(vout3) from=$&t_window to=$&t_end
+  let currents[0] = i0
+  let currents[1] = i1
+  let currents[2] = i2
+  let currents[3] = i3
+  if vecmin(currents) > 0 & t_end <= vecmax(time)
+    let error_pct = vecmax(abs(currents - 20u) / 20u * 100)
+    echo "error_pct = $&error_pct"
+    let branch_ua = currents[0] * 1e6
+    echo "branch0_ua = $&branch_ua"
+    let branch_ua = currents[1] * 1e6
+    echo "branch1_ua = $&branch_ua"
+    let branch_ua = currents[2] * 1e6
+    echo "branch2_ua = $&branch_ua"
+    let branch_ua = currents[3] * 1e6
+    echo "branch3_ua = $&branch_ua"
+
+    * SUPPLY CURRENT LESS THE DELIVERED BRANCHES
+    * Calibration and the steady state after done are weighted equally.
+    let idd_cal = -1
+    let idd_steady = -1
+    meas tran idd_cal avg i(vidd) from=$&t_reset to=$&t_done
+    meas tran idd_steady avg i(vidd) from=$&t_done to=$&t_end
+    if idd_cal > 0 & idd_steady > 0
+      let idd_ua = (0.5 * (idd_cal + idd_steady) - 4 * mean(currents)) * 1e6
+      echo "idd_ua = $&idd_ua"
+    end
+
+    * FINAL CODES
+    * The codes are static after done, so they are read at the last time point.
+    let last = length(time) - 1
+    let levels = vector(20)
+    let levels[0] = v(code0_0)[last]
+    let levels[1] = v(code0_1)[last]
+    let levels[2] = v(code0_2)[last]
+    let levels[3] = v(code0_3)[last]
+    let levels[4] = v(code0_4)[last]
+    let levels[5] = v(code1_0)[last]
+    let levels[6] = v(code1_1)[last]
+    let levels[7] = v(code1_2)[last]
+    let levels[8] = v(code1_3)[last]
+    let levels[9] = v(code1_4)[last]
+    let levels[10] = v(code2_0)[last]
+    let levels[11] = v(code2_1)[last]
+    let levels[12] = v(code2_2)[last]
+    let levels[13] = v(code2_3)[last]
+    let levels[14] = v(code2_4)[last]
+    let levels[15] = v(code3_0)[last]
+    let levels[16] = v(code3_1)[last]
+    let levels[17] = v(code3_2)[last]
+    let levels[18] = v(code3_3)[last]
+    let levels[19] = v(code3_4)[last]
+    let supply_level = vecmax(v(clk))
+    let bits = floor(levels / supply_level + 0.5)
+    let codes = vector(4)
+    let codes[0] = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3] + 16 * bits[4]
+    let codes[1] = bits[5] + 2 * bits[6] + 4 * bits[7] + 8 * bits[8] + 16 * bits[9]
+    let codes[2] = bits[10] + 2 * bits[11] + 4 * bits[12] + 8 * bits[13] + 16 * bits[14]
+    let codes[3] = bits[15] + 2 * bits[16] + 4 * bits[17] + 8 * bits[18] + 16 * bits[19]
+    if vecmin(levels) > -0.1
+      let code_min = vecmin(codes)
+      let code_max = vecmax(codes)
+      echo "code_min = $&code_min"
+      echo "code_max = $&code_max"
+      let code = codes[0]
+      echo "code0 = $&code"
+      let code = codes[1]
+      echo "code1 = $&code"
+      let code = codes[2]
+      echo "code2 = $&code"
+      let code = codes[3]
+      echo "code3 = $&code"
+    end
+  end
+end
+.endc

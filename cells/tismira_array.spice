@@ -1,0 +1,70 @@
+.subckt tismira_array_branch vbp vbpc deliver deliver_b cal cal_b trim_0 trim_1 trim_2 trim_3 trim_4 out d vdd vss
+
+* MAIN MIRROR
+XMAIN s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=1 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74 $ W=42 for 17 uA at tt, L=1 keeps gate area on vbp small
+
+* TRIM LEGS
+XLEG0 leg0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 0.2 uA
+XLEG1 leg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XLEG2 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XLEG3 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XLEG4 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ fingers of exactly the unit width keep the binary ratio
+
+XSW0 s trim_b0 leg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW1 s trim_b1 leg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW2 s trim_b2 leg2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSW3 s trim_b3 leg3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XSW4 s trim_b4 leg4 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 8 mV at 3.2 uA, ss and 100 C
+
+XIP0 trim_b0 trim_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN0 trim_b0 trim_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP1 trim_b1 trim_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN1 trim_b1 trim_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP2 trim_b2 trim_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN2 trim_b2 trim_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP3 trim_b3 trim_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN3 trim_b3 trim_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP4 trim_b4 trim_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN4 trim_b4 trim_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* HALF-LSB LEG
+XHALFA half_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series give half a unit within 1.5%
+XHALFB half vbp half_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSWH s deliver_b half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CASCODES
+XCOUT out gate_out s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ nf=2 shares one drain strip to halve the pin junction
+XCCAL d gate_cal s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* CASCODE GATE SWITCHES
+XGON gate_out deliver vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGOP gate_out deliver_b vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGOU gate_out deliver vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGCN gate_cal cal vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGCP gate_cal cal_b vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGCU gate_cal cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRING ESTIMATES
+cw_s s vss 4f $ estimate, compact cascode source node
+cw_out out vss 15f $ estimate, route to the pin
+cw_d d vss 10f $ estimate, route to the steering gates
+.ends
+
+.subckt tismira_array vbp vbpc deliver cal trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 out0 out1 out2 out3 d0 d1 d2 d3 vdd vss
+
+* SHARED CONTROL INVERTERS
+XDIP deliver_b deliver vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDIN deliver_b deliver vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCIP cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCIN cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BRANCHES
+XB0 vbp vbpc deliver deliver_b cal cal_b trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 out0 d0 vdd vss tismira_array_branch
+XB1 vbp vbpc deliver deliver_b cal cal_b trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 out1 d1 vdd vss tismira_array_branch
+XB2 vbp vbpc deliver deliver_b cal cal_b trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 out2 d2 vdd vss tismira_array_branch
+XB3 vbp vbpc deliver deliver_b cal cal_b trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 out3 d3 vdd vss tismira_array_branch
+
+* WIRING ESTIMATES
+cw_vbp vbp vss 60f $ estimate, gate line along four branches
+cw_vbpc vbpc vss 30f $ estimate, cascode gate line
+.ends

@@ -1,0 +1,123 @@
+// Successive-approximation trim sequencer for the four Tismira branches.
+
+module tismira_cal (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic        below,     // branch current below the sink
+    output logic [19:0] trim,      // branch i, bit k at 5*i + k
+    output logic [3:0]  sel,       // d to sense
+    output logic [3:0]  park,      // d to park
+    output logic        az,
+    output logic        cal,
+    output logic        deliver,
+    output logic        done
+);
+
+    typedef enum logic [1:0] {SETTLE, SEARCH, DELIVER, FINISHED} phase_t;
+
+    localparam logic [2:0] SETTLE_LAST = 3'd5;    // cycles 0 to 5 let the bias lines settle
+    localparam logic [3:0] SLOT_LAST   = 4'd10;   // handover, then five trial/evaluate pairs
+
+    logic       reset_n;
+    phase_t     phase, phase_next;
+    logic [2:0] settle, settle_next;
+    logic [1:0] branch, branch_next;
+    logic [3:0] slot, slot_next;
+
+    assign reset_n = rst_n & en;
+
+    // NEXT STATE
+    always_comb begin
+        phase_next  = phase;
+        settle_next = settle;
+        branch_next = branch;
+        slot_next   = slot;
+        case (phase)
+            SETTLE:
+                if (settle == SETTLE_LAST) begin
+                    phase_next  = SEARCH;
+                    branch_next = 2'd0;
+                    slot_next   = 4'd0;
+                end else begin
+                    settle_next = settle + 3'd1;
+                end
+            SEARCH:
+                if (slot != SLOT_LAST) begin
+                    slot_next = slot + 4'd1;
+                end else if (branch != 2'd3) begin
+                    branch_next = branch + 2'd1;
+                    slot_next   = 4'd0;
+                end else begin
+                    phase_next = DELIVER;
+                end
+            DELIVER:
+                phase_next = FINISHED;
+            FINISHED: ;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            phase  <= SETTLE;
+            settle <= 3'd0;
+            branch <= 2'd0;
+            slot   <= 4'd0;
+        end else begin
+            phase  <= phase_next;
+            settle <= settle_next;
+            branch <= branch_next;
+            slot   <= slot_next;
+        end
+    end
+
+    // DECISIONS
+    // An evaluate slot is even and nonzero; its bit is cleared on the edge that leaves it when the
+    // branch was above the sink, and the next trial bit is set on that same edge.
+    logic       evaluating, trial_next;
+    logic [2:0] decided_bit, trial_bit;
+
+    assign evaluating  = (phase == SEARCH) && (slot != 4'd0) && !slot[0];
+    assign decided_bit = 3'd4 - 3'((slot - 4'd2) >> 1);
+    assign trial_next  = (phase_next == SEARCH) && slot_next[0];
+    assign trial_bit   = 3'd4 - 3'((slot_next - 4'd1) >> 1);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            trim <= {4{5'b10000}};
+        end else begin
+            if (evaluating && !below)
+                trim[5 * branch + decided_bit] <= 1'b0;
+            if (trial_next)
+                trim[5 * branch_next + trial_bit] <= 1'b1;
+        end
+    end
+
+    // CONTROLS
+    // Registered from the next state so that no decode glitch reaches an analog switch. The branch
+    // under test keeps its park gate closed through the handover, and the branch before it keeps
+    // its sense gate closed until its park gate has closed.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            sel     <= 4'b0000;
+            park    <= 4'b1111;
+            az      <= 1'b1;
+            cal     <= 1'b1;
+            deliver <= 1'b0;
+            done    <= 1'b0;
+        end else begin
+            az      <= !((phase_next == SEARCH) && (slot_next != 4'd0) && !slot_next[0]);
+            cal     <= (phase_next != FINISHED);
+            deliver <= (phase_next == DELIVER) || (phase_next == FINISHED);
+            done    <= (phase_next == FINISHED);
+
+            for (int i = 0; i < 4; i++) begin
+                sel[i]  <= ((phase_next == SEARCH) && (branch_next == 2'(i)))
+                        || ((phase_next == SEARCH) && (slot_next == 4'd0) && (i < 3) && (branch_next == 2'(i + 1)))
+                        || ((phase_next == DELIVER) && (i == 3));
+                park[i] <= !((phase_next == SEARCH) && (branch_next == 2'(i)) && (slot_next != 4'd0));
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,24 @@
+// Wrapper that gives the sequencer one input and one output vector for ngspice's d_cosim.
+
+`timescale 1ns / 1ps
+
+module tismira_cal_cosim (
+    input  logic [3:0]  pins_in,    // {below, en, rst_n, clk}
+    output logic [31:0] pins_out    // {done, deliver, cal, az, park, sel, trim}
+);
+
+    tismira_cal sequencer (
+        .clk     (pins_in[0]),
+        .rst_n   (pins_in[1]),
+        .en      (pins_in[2]),
+        .below   (pins_in[3]),
+        .trim    (pins_out[19:0]),
+        .sel     (pins_out[23:20]),
+        .park    (pins_out[27:24]),
+        .az      (pins_out[28]),
+        .cal     (pins_out[29]),
+        .deliver (pins_out[30]),
+        .done    (pins_out[31])
+    );
+
+endmodule

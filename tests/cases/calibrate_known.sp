@@ -1,0 +1,43 @@
+Calibrate measurement on signals with a known answer
+* done rises 10 ns after the 51st clock edge that follows the reset release, the branches
+* settle at 20.1, 19.7, 20.4 and 19.9 uA, and the supply takes 130 uA during calibration and
+* 120 uA after done, so idd_ua = 125 - 80.1 = 44.9 and error_pct = 2.0 (branch 2).
+vclk clk 0 pulse(0 1.8 0.5u 5n 5n 495n 1u)
+vrst rst_n 0 pwl(0 0 2.2u 0 2.205u 1.8)
+vdone done 0 pwl(0 0 52.51u 0 52.515u 1.8)
+iidd 0 supply pwl(0 130u 52.51u 130u 52.52u 120u)
+vidd supply 0 0
+ibranch0 0 out0 pwl(0 0 52.5u 0 53u 20.1u)
+ibranch1 0 out1 pwl(0 0 52.5u 0 53u 19.7u)
+ibranch2 0 out2 pwl(0 0 52.5u 0 53u 20.4u)
+ibranch3 0 out3 pwl(0 0 52.5u 0 53u 19.9u)
+vout0 out0 0 0
+vout1 out1 0 0
+vout2 out2 0 0
+vout3 out3 0 0
+* codes 24, 15, 9 and 29
+vc00 code0_0 0 0
+vc01 code0_1 0 0
+vc02 code0_2 0 0
+vc03 code0_3 0 1.8
+vc04 code0_4 0 1.8
+vc10 code1_0 0 1.8
+vc11 code1_1 0 1.8
+vc12 code1_2 0 1.8
+vc13 code1_3 0 1.8
+vc14 code1_4 0 0
+vc20 code2_0 0 1.8
+vc21 code2_1 0 0
+vc22 code2_2 0 0
+vc23 code2_3 0 1.8
+vc24 code2_4 0 0
+vc30 code3_0 0 1.8
+vc31 code3_1 0 0
+vc32 code3_2 0 1.8
+vc33 code3_3 0 1.8
+vc34 code3_4 0 1.8
+.control
+tran 10n 73u
+.endc
+.include benches/measure/calibrate.spice
+.end
