@@ -19,6 +19,7 @@ Ibranch pgate vss 20u
 XMbr_ref bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMbr_refc pgate pcas bref vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vpcas pgate pcas 0.3
+Cpgate pgate vdd 10p
 XMbr bmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMbr_c sense pcas bmid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -27,6 +28,7 @@ Isink vdd ngate 20u
 XMsk_refc ngate ncas sref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsk_ref sref ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vncas ncas ngate 0.3
+Cngate ngate vss 1p
 XMsk_c sense ncas smid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsk smid ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -40,35 +42,7 @@ Iinject vss sense dc 0 ac 0
 
 .control
 set num_threads=1
-save v(sense) v(feedback) i(vinject)
-op
-let vsense = v(sense)
-
-* voltage injection, then current injection
-alter vinject acmag=1
-ac dec 40 10 10g
-alter vinject acmag=0
-alter iinject acmag=1
-ac dec 40 10 10g
-
-* Tian's combination of the two runs
-let tv = -ac1.v(feedback)/ac1.v(sense)
-let ti = -ac2.i(vinject)/(1+ac2.i(vinject))
-let loop = (tv*ti-1)/(tv+ti+2)
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-
-* A failed measure keeps the sentinel, so nothing is printed for a loop without a crossing or a railed sense node.
-let fu = -1
-meas ac fu when loopdb=0 fall=1
-meas ac phu find loopph at=fu
-if fu > 0
-  if op1.vsense > 0.4
-    if op1.vsense < 0.9
-      let pm = 180 + phu
-      echo "phase_margin_deg = $&pm"
-    end
-  end
-end
 .endc
+
+.include benches/measure/stability.spice
 .end

@@ -12,10 +12,12 @@ xen_core en_buffered vss vss vdd vdd en_core sky130_fd_sc_hd__buf_1
 xcmp cmp vss vss vdd vdd below sky130_fd_sc_hd__inv_1
 
 * SEQUENCER
-* Bridge thresholds and levels follow the corner supply, and the bridges get the 1 ns edges of a
-* fast gate so that the kit buffers behind them set the real edges.
+* The input bridge has one threshold at half the corner supply. With two thresholds a time point
+* between them reads as unknown, and a clock passing through unknown counts as two rising edges.
+* The output bridges get the 1 ns edges of a fast gate, so the kit buffers behind them set the
+* real edges.
 asample [below en_buffered rst_n_buffered clk_buffered] [below_d en_d rst_n_d clk_d] logic_in
-.model logic_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n fall_delay=1n
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
 asequencer [below_d en_d rst_n_d clk_d]
 + [done_d deliver_d cal_d az_d park3_d park2_d park1_d park0_d sel3_d sel2_d sel1_d sel0_d code3_4_d code3_3_d code3_2_d code3_1_d
 + code3_0_d code2_4_d code2_3_d code2_2_d code2_1_d code2_0_d code1_4_d code1_3_d code1_2_d code1_1_d code1_0_d code0_4_d code0_3_d code0_2_d code0_1_d code0_0_d] sequencer

@@ -1,14 +1,44 @@
 .subckt tismira_array_branch vbp vbpc deliver deliver_b cal cal_b trim_0 trim_1 trim_2 trim_3 trim_4 out d vdd vss
 
 * MAIN MIRROR
-XMAIN s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=1 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74 $ W=42 for 17 uA at tt, L=1 keeps gate area on vbp small
+XMAIN s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ W=42 for 17 uA at tt, L=1 keeps gate area on vbp small
 
 * TRIM LEGS
-XLEG0 leg0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 0.2 uA
-XLEG1 leg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XLEG2 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XLEG3 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-XLEG4 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ fingers of exactly the unit width keep the binary ratio
+XLEG0_0 leg0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 0.2 uA, L=5 for matching
+
+XLEG1_0 leg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG1_1 leg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XLEG2_0 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG2_1 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG2_2 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG2_3 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XLEG3_0 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG3_1 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG3_2 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG3_3 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG3_4 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG3_5 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG3_6 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG3_7 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XLEG4_0 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ repeated units, because a wide device carries about 45% less to the narrow-width effect
+XLEG4_1 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_2 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_3 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_4 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_5 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_6 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_7 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_8 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_9 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_10 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_11 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_12 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_13 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_14 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLEG4_15 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XSW0 s trim_b0 leg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW1 s trim_b1 leg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,8 +63,8 @@ XHALFB half vbp half_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=
 XSWH s deliver_b half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODES
-XCOUT out gate_out s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ nf=2 shares one drain strip to halve the pin junction
-XCCAL d gate_cal s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XCOUT out gate_out s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ drawn as two fingers around one drain strip to halve the pin junction
+XCCAL d gate_cal s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * CASCODE GATE SWITCHES
 XGON gate_out deliver vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

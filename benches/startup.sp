@@ -1,0 +1,85 @@
+Tismira bias start-up, analog core
+.include cells/tismira_analog.spice
+.include cells/tismira_biasgen.spice
+.include cells/tismira_refsink.spice
+.include cells/tismira_bypass.spice
+.include cells/tismira_array.spice
+.include cells/tismira_steer.spice
+.include cells/tismira_comparator.spice
+
+* SUPPLY
+* ramp with en low, en pulses, then a power cycle and a second ramp with en high
+vsupply vdd 0 pwl(0 0 1m {vdd} 1.25m {vdd} 1.26m 0 1.4m 0 2.4m {vdd})
+
+* ENABLE
+* en comes from a buffer on vdd, so it follows vdd while high
+ven_state en_state 0 pwl(0 0 1.1m 0 1.100005m 1 1.15m 1 1.150005m 0 1.2m 0 1.200005m 1)
+ben en_drive 0 v = v(vdd) * v(en_state)
+ren en_drive en 1k
+
+* REFERENCE CURRENT
+iref 0 iref 10u
+rsource iref 0 100meg
+csource iref 0 5p
+
+* CONTROLS IN RESET
+* The sequencer holds its reset state while vdd ramps, and its buffers' highs follow vdd.
+rcal cal vdd 1k
+rdeliver deliver 0 1k
+raz az vdd 1k
+rsel0 sel0 0 1k
+rsel1 sel1 0 1k
+rsel2 sel2 0 1k
+rsel3 sel3 0 1k
+rpark0 park0 vdd 1k
+rpark1 park1 vdd 1k
+rpark2 park2 vdd 1k
+rpark3 park3 vdd 1k
+rtrim0_0 trim0_0 0 1k
+rtrim0_1 trim0_1 0 1k
+rtrim0_2 trim0_2 0 1k
+rtrim0_3 trim0_3 0 1k
+rtrim0_4 trim0_4 vdd 1k
+rtrim1_0 trim1_0 0 1k
+rtrim1_1 trim1_1 0 1k
+rtrim1_2 trim1_2 0 1k
+rtrim1_3 trim1_3 0 1k
+rtrim1_4 trim1_4 vdd 1k
+rtrim2_0 trim2_0 0 1k
+rtrim2_1 trim2_1 0 1k
+rtrim2_2 trim2_2 0 1k
+rtrim2_3 trim2_3 0 1k
+rtrim2_4 trim2_4 vdd 1k
+rtrim3_0 trim3_0 0 1k
+rtrim3_1 trim3_1 0 1k
+rtrim3_2 trim3_2 0 1k
+rtrim3_3 trim3_3 0 1k
+rtrim3_4 trim3_4 vdd 1k
+
+* OUTPUTS HELD AT 0.6 V
+vout0 out0 0 0.6
+vout1 out1 0 0.6
+vout2 out2 0 0.6
+vout3 out3 0 0.6
+ccmp cmp 0 2f
+
+xcore iref en cal deliver az
++ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
++ sel0 sel1 sel2 sel3 park0 park1 park2 park3 cmp out0 out1 out2 out3 vdd 0 tismira_analog
+
+* Gear integration: the trapezoidal rule rings point to point on vbnc, which has no bypass.
+.option method=gear
+
+.control
+set num_threads=1
+save v(vdd) v(iref) v(xcore.vbnc) v(xcore.vbp) v(xcore.vbpc)
+tran 10n 2.45m 0 0.2u
+let vbnc = v(xcore.vbnc)
+let vbp = v(xcore.vbp)
+let vbpc = v(xcore.vbpc)
+
+.endc
+
+.include benches/measure/startup.spice
+.end
