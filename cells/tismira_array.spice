@@ -4,6 +4,8 @@
 XMAIN s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ W=42 for 17 uA at tt, L=1 keeps gate area on vbp small
 
 * TRIM LEGS
+* Every leg is built from repeated W=2 units, because a single wide device of the same area
+* carries about 45% less current per unit of width in the kit's model (narrow-width effect).
 XLEG0_0 leg0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 0.2 uA, L=5 for matching
 
 XLEG1_0 leg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -23,7 +25,7 @@ XLEG3_5 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58
 XLEG3_6 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLEG3_7 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XLEG4_0 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ repeated units, because a wide device carries about 45% less to the narrow-width effect
+XLEG4_0 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLEG4_1 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLEG4_2 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLEG4_3 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,7 +46,7 @@ XSW0 s trim_b0 leg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XSW1 s trim_b1 leg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW2 s trim_b2 leg2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSW3 s trim_b3 leg3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XSW4 s trim_b4 leg4 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 8 mV at 3.2 uA, ss and 100 C
+XSW4 s trim_b4 leg4 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 7 mV at 3.2 uA, ss and 100 C
 
 XIP0 trim_b0 trim_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIN0 trim_b0 trim_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -58,12 +60,15 @@ XIP4 trim_b4 trim_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XIN4 trim_b4 trim_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HALF-LSB LEG
-XHALFA half_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series give half a unit within 1.5%
+XHALFA half_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series give half a unit within 2%
 XHALFB half vbp half_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSWH s deliver_b half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODES
-XCOUT out gate_out s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ drawn as two fingers around one drain strip to halve the pin junction
+* The output cascode is drawn as two fingers around one drain strip to halve the pin junction.
+* It is written with nf=1 and that drain's area, because ngspice by default picks the model bin
+* by total width, which misfits any device with nf>1.
+XCOUT out gate_out s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 3 fF from vdd to the pin
 XCCAL d gate_cal s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * CASCODE GATE SWITCHES

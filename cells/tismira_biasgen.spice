@@ -16,7 +16,7 @@ XMP2 vbp vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 
 * The mirror replica runs about 3% below the mirror's density, so its drain sits
 * just under saturation, and the narrow cascode replica adds the rest of the margin.
 XMP3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=114 l=5 nf=57 ad=16.82 as=16.82 pd=132.8 ps=132.8 $ 57 fingers set the mirror margin
-XMP4 vbpc vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 6 uA/um, bulk at vdd for the body effect
+XMP4 vbpc vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 12 uA/um for about 80 mV of mirror margin, bulk at vdd for the body effect
 
 * VBNC REPLICA
 XMP5 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=5 nf=20 ad=6.09 as=6.09 pd=48.09 ps=48.09 $ 4 uA

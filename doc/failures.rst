@@ -1,0 +1,52 @@
+Design failures
+===============
+
+Each note gives what went wrong on the way to the first whole circuit, its cause and the fix.
+
+Bias generator
+--------------
+
+- **Replica density reversed.** The first vbpc cascode replica was wider than the cascodes, which
+  lowers its gate voltage, so vbpc sat too high and vbp collapsed to 0 V. The replica is now
+  narrower and denser than the array cascodes.
+- **Wide PMOS did not track the unit.** One W=120 L=5 finger gave a unit current of 0.34 uA in
+  place of 0.2 uA, because of the narrow-width effect of the W=2 L=5 unit. The reference is drawn
+  as 2 um fingers.
+- **Multi-finger devices binned by total width.** ngspice picks a BSIM4 bin by the total width of
+  an nf device unless wnflag is set, so a W=82 nf=41 device behaved like 32.4 units. The sign-off
+  configuration sets wnflag=1, which bins each device by the width of one finger, as it is drawn.
+- **Narrow cascode replica spread with temperature.** At W=2 the replica's narrow-width offset
+  moved with temperature and spread the mirror margin by about 22 mV. The replica is W=1.6 at a
+  moderate density, which leaves about 26 mV of spread.
+- **Mirror replica deep in triode.** A replica far into triode needed a cascode replica at over
+  four times the density. The mirror replica now runs just under its knee, which costs about
+  7 mV of margin per 1% of density error.
+- **Start-up took 8.5 us.** An 8 uA feeder slewed about 45 pF on vbp, and vbpc undershot and
+  recovered slowly. A pull-down on vbp, gated by the clamp node while the loop is dead, was added.
+- **Start-up pull-down too strong.** At W=40 it drove vbp below its final value, which lifted vbnc
+  to 1.7 V with a slow recovery. It is W=16.
+- **Pin clamp let go early.** With en high during a supply ramp the clamp released as vbnc passed
+  about 0.45 V, before the reference cascode conducted, and the pin reached 1.34 V. The clamp's
+  pull-down was made weaker, which holds the pin to 1.25 V at ss_cold.
+- **Sink ratio error above its budget.** At L=12 the 1:2 sink measured 0.26% (1 sigma) over 12
+  samples. The reference, sinks, feeders and replica use L=14, for 0.22%.
+
+Output array and steering
+-------------------------
+
+- **Single wide trim legs.** One W=32 L=5 device carried 8.7 units in place of 16, so code 15 gave
+  more current than code 16. Every leg is built from repeated W=2 L=5 units.
+- **No model for pfet_01v8_lvt at L=0.15.** The shortest pfet_01v8_lvt in the kit is L=0.35,
+  which the gates now use.
+- **Weak park gate.** With an nfet_01v8_lvt of W=2, d sat 177 mV above the park node at ss_cold
+  with four branches parked. The gate is W=4 with a W=2 PMOS, for 45 mV.
+
+Sequencer and top level
+-----------------------
+
+- **Sense gate of branch 3 closed at the first handover.** The handover term for the branch
+  before the one under test wrapped from 3 to 0 in a two-bit compare. The term now applies to
+  branches 0 to 2 only. It was seen in an Icarus run before the first transistor run.
+- **done rose four cycles early under d_cosim.** The input bridge had two thresholds, and a time
+  point between them reads as unknown, so a clock passing through unknown counted as two rising
+  edges. The bridge has one threshold at half the supply, and done rises at cycle 51.

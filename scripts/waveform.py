@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Plot one calibrate run: the sense node, the steering, done and the four outputs.
+
+Reruns the deck that 'signoff sim' left for a corner, with the inner nodes saved, and writes
+doc/calibrate_CORNER.png.
+"""
+import pathlib
+import re
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NODES = ["v(xdut.xcore.sense)", "v(xdut.az)", "v(done)", "v(rst_n)"] + [f"v(xdut.sel{branch})" for branch in range(4)] \
+    + [f"v(xdut.park{branch})" for branch in range(4)] + [f"i(vout{branch})" for branch in range(4)] + ["v(xdut.xcore.vbp)"]
+
+
+def read_ascii_raw(path):
+    text = path.read_text()
+    names = re.findall(r"(?m)^\t\d+\t(\S+)\t", text.split("Values:")[0])
+    numbers = numpy.array(text.split("Values:")[1].split(), dtype=object)
+    count = len(names)
+    rows = []
+    index = 0
+    while index < len(numbers):
+        rows.append([float(value) for value in numbers[index + 1:index + 1 + count]])
+        index += count + 1
+    data = numpy.array(rows)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def main(corner="tt"):
+    folder = ROOT / "build" / "signoff" / "tismira.sim.calibrate" / "spec" / "calibrate" / corner
+    deck = (folder / "run.sp").read_text()
+    if "\ntran " not in deck:
+        sys.exit(f"no calibrate run in {folder}: run 'signoff sim signoff/tismira.toml calibrate --corner {corner} --samples 0' first")
+    deck = re.sub(r"(?m)^save .*$", "save " + " ".join(NODES), deck, count=1)
+    deck = re.sub(r"(?m)^(tran .*)$", r"\1\nset filetype=ascii\nwrite waveform.raw", deck, count=1)
+    (folder / "waveform.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "waveform.sp"], cwd=folder, capture_output=True, text=True)
+    raw = folder / "waveform.raw"
+    if result.returncode or not raw.exists():
+        sys.exit(result.stdout[-2000:] + result.stderr[-2000:])
+    data = read_ascii_raw(raw)
+    time = data["time"] * 1e6
+
+    figure, axes = plt.subplots(4, 1, figsize=(10, 9), sharex=True)
+    axes[0].plot(time, data["v(xdut.xcore.sense)"], linewidth=0.7, label="sense")
+    axes[0].plot(time, data["v(xdut.az)"] * 0.1 + 0.2, linewidth=0.7, label="az (scaled)")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="upper right")
+    for branch in range(4):
+        axes[1].plot(time, data[f"v(xdut.sel{branch})"] + 2.2 * branch, linewidth=0.7, label=f"sel{branch}")
+        axes[1].plot(time, data[f"v(xdut.park{branch})"] + 2.2 * branch, "--", linewidth=0.7, label=f"park{branch}")
+    axes[1].set_ylabel("sel, park (offset)")
+    axes[1].legend(loc="upper right", ncol=4, fontsize=7)
+    axes[2].plot(time, data["v(rst_n)"], linewidth=0.7, label="rst_n")
+    axes[2].plot(time, data["v(done)"], linewidth=0.7, label="done")
+    axes[2].set_ylabel("V")
+    axes[2].legend(loc="upper left")
+    for branch in range(4):
+        axes[3].plot(time, data[f"i(vout{branch})"] * 1e6, linewidth=0.7, label=f"out{branch}")
+    axes[3].set_ylabel("uA")
+    axes[3].set_xlabel("time (us)")
+    axes[3].legend(loc="upper left", ncol=4)
+    figure.suptitle(f"Calibrate bench, whole circuit on transistors, schematic, corner {corner}")
+    figure.tight_layout()
+    output = ROOT / "doc" / f"calibrate_{corner}.png"
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
