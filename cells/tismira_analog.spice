@@ -4,7 +4,7 @@
 * BIAS
 xbias iref vbnc vbp vbpc en vdd vss tismira_biasgen
 xsink iref vbnc sense cal vdd vss tismira_refsink
-xbypass vbp vbpc vdd tismira_bypass
+xbypass vbp vbpc vdd vss tismira_bypass
 
 * OUTPUTS
 xarray vbp vbpc deliver cal trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4

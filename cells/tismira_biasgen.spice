@@ -6,7 +6,7 @@ XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 
 * FEEDERS ON VBN
 XMF1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=14 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ 8 uA, fingers and L of the reference
-XMF2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=14 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19 $ 10 uA
+XMF2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=4.2 nf=3 ad=2.32 as=2.32 pd=14.9 ps=14.9 $ 10 uA, short L keeps its gate-drain capacitance to vbpc off the pin
 
 * VBP LOW-VOLTAGE CASCODE DIODE
 XMP1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=82 l=5 nf=41 ad=12.18 as=12.18 pd=96.18 ps=96.18 $ 2 um fingers track the W=2 L=5 trim unit

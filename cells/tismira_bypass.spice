@@ -1,4 +1,4 @@
-.subckt tismira_bypass vbp vbpc vdd
+.subckt tismira_bypass vbp vbpc vdd vss
 
 * VBP
 XCP1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -24,8 +24,8 @@ XCC4 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * PARASITICS
 * Estimates. The met3 plates sit on vdd over the substrate (0.012 fF/um2 over
 * 17 plates of 31 um by 31 um), and the top-plate straps run over field oxide.
-cw_plate vdd 0 196f
-cw_vbp vbp 0 30f
-cw_vbpc vbpc 0 15f
+cw_plate vdd vss 196f
+cw_vbp vbp vss 30f
+cw_vbpc vbpc vss 15f
 
 .ends tismira_bypass

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by reviewers who had no part in it and read
 only the requirements and the plan. Each finding below was shown with a failing case, and each
 names the bench or run that now covers it. A second review of the plan, also by reading,
-added case S1.
+added case S1. Case C1 is a change made during the design, which the same kind of review has not
+seen yet.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,11 @@ added case S1.
        the loop runs.
      - Startup bench, which applies iref before a 1 ms supply ramp with en low and with en
        high, and the project's own row startup_pin_voltage (in CI now).
+   * - C1
+     - With the PMOS mirrors 40 to 60 mV beyond saturation an output moved by up to 1.41% over
+       its range, against 1%.
+     - Serious
+     - The vbpc replica now places the mirrors 68 to 108 mV beyond saturation, outside the
+       planned 50 to 70 mV. Headroom at ss_hot with the output at vdd - 0.5 V still holds.
+     - Row compliance at every corner, which includes the top of the range at ss_hot (in CI
+       now). An independent review of this change is still open in the pending list.

@@ -28,6 +28,18 @@ Bias generator
 - **Pin clamp let go early.** With en high during a supply ramp the clamp released as vbnc passed
   about 0.45 V, before the reference cascode conducted, and the pin reached 1.34 V. The clamp's
   pull-down was made weaker, which holds the pin to 1.25 V at ss_cold.
+- **Compliance missed with the planned mirror margin.** With the mirrors 40 to 60 mV beyond
+  saturation, as planned, the output resistance was 4 to 8 Mohm and an output moved by 1.07 to
+  1.41% over its range at three of the four corners. The mirror has little output resistance
+  that close to its knee. The vbpc cascode replica was made narrower (W=0.8, about 12 uA/um),
+  which puts the main mirror 100 to 145 mV beyond saturation and the trim units 80 to 130 mV,
+  and the outputs then moved by 0.32 to 0.74%. The stacks still fit at ss_hot with the output
+  at vdd - 0.5 V. This departs from the plan's 50 to 70 mV window.
+- **Supply rejection missed at ss_cold.** The rejection peaked at 2.2 uA/V near 1 MHz. The vbpc
+  feeder (W=40 L=14) ran only 100 mV beyond its saturation voltage at ss_cold and showed about
+  220 fF from its drain, which follows vdd, to its gate on the iref pin. The pin moved by 8 mV/V
+  and took vbp with it through the vbp feeder. The vbpc feeder is now W=12 L=4.2, and the worst
+  corner reads 1.36 uA/V.
 - **Sink ratio error above its budget.** At L=12 the 1:2 sink measured 0.26% (1 sigma) over 12
   samples. The reference, sinks, feeders and replica use L=14, for 0.22%.
 
@@ -50,3 +62,49 @@ Sequencer and top level
 - **done rose four cycles early under d_cosim.** The input bridge had two thresholds, and a time
   point between them reads as unknown, so a clock passing through unknown counted as two rising
   edges. The bridge has one threshold at half the supply, and done rises at cycle 51.
+
+Stack margins
+-------------
+
+Drain-source voltage beyond the saturation voltage, from one operating point of the analog core
+after calibration (deliver high, code 15 on branch 0, outputs at 0.6 V). The deck is the
+compliance bench's netlist of run B with an operating point in place of its search, so the
+figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ss_cold at 1.47 V
+   * - main mirror (mV)
+     - 83
+     - 91
+     - 108
+     - 76
+     - 79
+   * - trim unit (mV)
+     - 70
+     - 73
+     - 94
+     - 68
+     - 58
+   * - reference diode (mV)
+     - 54
+     - 58
+     - 52
+     - 49
+     - 56
+   * - output cascode at 0.6 V (mV)
+     - 878
+     - 717
+     - 634
+     - 1029
+     - 577
+
+The sink stack is off in this state. With the sink on and sense at 0.43 V its cascode sat 84 to
+166 mV beyond saturation and its mirror 51 to 61 mV, from the bias generator's own decks before
+the feeder change, which did not touch the NMOS lines.
