@@ -24,42 +24,43 @@ resistance from 0.3 V to vdd - 0.5 V.
 ## Results
 
 Every figure below is from the schematic (transistor level, with junction areas and estimated
-wire and plate capacitances), simulated by `signoff sim signoff/tismira.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_hot --samples 12`. Nothing is drawn or extracted yet, and no figure comes
-from the model, which is not built yet. The corners are in `signoff/tismira.limits.toml`.
+wire and plate capacitances). Nothing is drawn or extracted yet, and no figure comes from the
+model, which is not built yet. The figures were made by the sign-off run of `make check`
+(`signoff run signoff/tismira.toml`) on this commit, which judges each row at the four corners
+of `signoff/tismira.limits.toml` and the mismatch rows over 12 fixed-seed samples at tt. Its
+verdict is SIGNOFF OPEN, because the rows of the model, the logic bench and the flow have no
+bench yet.
 
-| Row | Limit | Value | Worst corner | Run |
-|---|---|---|---|---|
-| function_typical | at most 2.5 % | 0.34 % | tt | A |
-| accuracy | at most 2.5 % | 0.53 % | ss_cold | A |
-| accuracy_mismatch | at most 2.5 % | 0.89 % | tt, sample 4 of 12 | A |
-| trim_low | at least code 1 | 9 | ff_hot | A |
-| trim_high | at most code 30 | 21 | ss_cold | A |
-| trim_low_mismatch | at least code 1 | 6 | ff_hot, sample 4 of 12 | A |
-| trim_high_mismatch | at most code 30 | 23 | ss_cold, sample 6 of 12 | A |
-| compliance | at most 1 % | 0.74 % | ff_hot | B |
-| supply_rejection | at most 2 uA/V | 1.36 uA/V | ss_cold | B |
-| timing | at most 60 cycles | 51 | every corner | A |
-| supply_current | at most 100 uA | 21.3 uA | tt | A |
-| startup | at most 5 us | 4.16 us | ss_hot | B |
-| stability | at least 60 deg | 89.5 deg | ss_cold | A |
-| model_agreement | at most 1 code | not built | | |
-| logic_bench, logic_reset | no failure, no unknown | not built | | |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | |
-| accuracy_1pct (stretch) | at most 1 % | 0.53 % | ss_cold | A |
-| noise (stretch) | below 20 nA | 8.85 nA | ff_hot | A |
-| spread_before_trim (reported) | none | 7.34 % | ff_hot | B |
-| startup_pin_voltage (project row) | at least 0 V | 0.37 V | ss_cold | B |
+| Row | Limit | Value | Worst corner |
+|---|---|---|---|
+| function_typical | at most 2.5 % | 0.34 % | tt |
+| accuracy | at most 2.5 % | 0.53 % | ss_cold |
+| accuracy_mismatch | at most 2.5 % | 0.89 % | tt, sample 4 of 12 |
+| trim_low | at least code 1 | 9 | ff_hot |
+| trim_high | at most code 30 | 21 | ss_cold |
+| trim_low_mismatch | at least code 1 | 11 | tt, sample 4 of 12 |
+| trim_high_mismatch | at most code 30 | 16 | tt, sample 6 of 12 |
+| compliance | at most 1 % | 0.74 % | ff_hot |
+| supply_rejection | at most 2 uA/V | 1.36 uA/V | ss_cold |
+| timing | at most 60 cycles | 51 | every corner |
+| supply_current | at most 100 uA | 21.3 uA | tt |
+| startup | at most 5 us | 4.16 us | ss_hot |
+| stability | at least 60 deg | 89.5 deg | ss_cold |
+| model_agreement | at most 1 code | not built | |
+| logic_bench, logic_reset | no failure, no unknown | not built | |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | |
+| accuracy_1pct (stretch) | at most 1 % | 0.53 % | ss_cold |
+| noise (stretch, from .noise) | below 20 nA | 8.85 nA | ff_hot |
+| spread_before_trim (reported) | none | 7.34 % | ff_hot |
+| startup_pin_voltage (project row) | at least 0 V | 0.37 V | ss_cold |
 
-Run A is `signoff sim signoff/tismira.toml calibrate noise stability --corner
-tt,ss_cold,ss_hot,ff_hot --samples 12`, which also drew the 12 mismatch samples at each of the
-four corners. Run B is `signoff sim signoff/tismira.toml supply startup compliance --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0`. Both ran on the cells of this commit. The mismatch
-figures are the worst of run A's 48 samples.
+We also drew the 12 mismatch samples at the other three corners, outside CI, with `signoff sim
+signoff/tismira.toml calibrate --corner tt,ss_cold,ss_hot,ff_hot --samples 12` on the same
+circuit. Over those 48 samples the worst error was 0.89 % and the codes stayed between 6 and 23.
 
-One calibrate run at tt took 2 min 10 s on one thread (`make calibrate`, timed on this
-machine with 8 cores). The rows that are not met, and the parts of the specification that are not built yet,
-are listed in `signoff/pending`, which CI prints.
+One calibrate run at tt took 2 min 10 s on one thread (`make calibrate`, timed on this machine
+with 8 cores), and the whole CI run about 10 minutes. The rows that are not met, and the parts of
+the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 The plot below is the calibrate run at tt (schematic, made by `scripts/waveform.py tt` after
 `make calibrate`). The sense node leaves the trip point at each evaluate cycle, up when the
