@@ -1,7 +1,7 @@
 .subckt tismira_biasgen iref vbnc vbp vbpc en vdd vss
 
 * EN INVERTER
-XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives two switch gates
 XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FEEDERS ON VBN
@@ -16,7 +16,7 @@ XMP2 vbp vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 
 * The mirror replica runs about 3% below the mirror's density, so its drain sits
 * just under saturation, and the narrow cascode replica adds the rest of the margin.
 XMP3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=114 l=5 nf=57 ad=16.82 as=16.82 pd=132.8 ps=132.8 $ 57 fingers set the mirror margin
-XMP4 vbpc vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 12 uA/um for about 80 mV of mirror margin, bulk at vdd for the body effect
+XMP4 vbpc vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 12 uA/um for 68 to 108 mV of mirror margin, bulk at vdd for the body effect
 
 * VBNC REPLICA
 XMP5 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=5 nf=20 ad=6.09 as=6.09 pd=48.09 ps=48.09 $ 4 uA
@@ -24,7 +24,7 @@ XMN4 vbnc vbnc n3 vss sky130_fd_pr__nfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=
 XMN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=18.4 l=14 nf=4 ad=3.335 as=3.335 pd=24.45 ps=24.45 $ sets the reference margin
 
 * POWER-DOWN SWITCHES
-XMS1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 for low leakage on the lines when on
 XMS2 vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS3 vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS4 iref enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=0.5 keeps its leakage off the pin
@@ -32,8 +32,8 @@ XMS4 iref enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 * PIN CLAMP
 * While vbnc is low the clamp is a diode on the pin, whatever vdd is, so the pin
 * can't run up while the loop is dead. MC2 has its well on the pin for this reason.
-XMC1 iref cg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 cg vbnc iref iref sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1 iref cg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 10 uA near 0.75 V, L=1 keeps its leakage at 0.2 nA
+XMC2 cg vbnc iref iref sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt so it conducts with vdd at 0 V
 XMC3 cg vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the clamp holds until vbnc is well up
 
 * START-UP PULL-DOWN

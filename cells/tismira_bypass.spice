@@ -1,7 +1,7 @@
 .subckt tismira_bypass vbp vbpc vdd vss
 
 * VBP
-XCP1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCP1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 13 plates for 20.9 pF at cap low
 XCP2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCP3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCP4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -16,7 +16,7 @@ XCP12 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCP13 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * VBPC
-XCC1 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC1 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates for 6.4 pF at cap low
 XCC2 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC3 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC4 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -68,8 +68,9 @@ Stack margins
 
 Drain-source voltage beyond the saturation voltage, from one operating point of the analog core
 after calibration (deliver high, code 15 on branch 0, outputs at 0.6 V). The deck is the
-compliance bench's netlist of run B with an operating point in place of its search, so the
-figures are from the schematic.
+compliance bench's netlist from `signoff sim signoff/tismira.toml supply startup compliance
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0`, with an operating point in place of its search,
+so the figures are from the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -70,6 +70,11 @@ at 20.07 uA with code 14.
 
 ![Calibrate run at tt](doc/calibrate_tt.png)
 
+`doc/calibrate_ss_cold.png` is the same plot at ss_cold, the corner with the largest error
+(schematic, made the same way after `signoff sim signoff/tismira.toml calibrate --corner ss_cold
+--samples 0`). The trip point is again near 0.65 V, the decisions swing sense between about
+0.2 V and 1.05 V, the codes end at 20 and 21, and the outputs settle at 19.91 and 20.11 uA.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine of the project's kind:
