@@ -96,5 +96,6 @@ xcore iref en cal deliver az
 set num_threads=1
 .endc
 
+.include benches/measure/trim_search.spice
 .include benches/measure/compliance.spice
 .end

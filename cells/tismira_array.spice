@@ -1,7 +1,13 @@
 .subckt tismira_array_branch vbp vbpc deliver deliver_b cal cal_b trim_0 trim_1 trim_2 trim_3 trim_4 out d vdd vss
 
 * MAIN MIRROR
-XMAIN s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ W=42 for 17 uA at tt, L=1 keeps gate area on vbp small
+* Four equal fingers, so that the four branches interleave in common centroid when drawn.
+* The vbp diode and its replicas in the bias generator hold copies of this finger, so its size
+* must change there too.
+XMAIN_0 s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 4 x 10.5 for 17 uA and a unit near 0.95% of the branch, L=1 keeps gate area on vbp small
+XMAIN_1 s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XMAIN_2 s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XMAIN_3 s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
 * TRIM LEGS
 * Every leg is built from repeated W=2 units, because a single wide device of the same area
@@ -78,10 +84,6 @@ XGCN gate_cal cal vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XGCP gate_cal cal_b vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGCU gate_cal cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRING ESTIMATES
-cw_s s vss 4f $ estimate, compact cascode source node
-cw_out out vss 15f $ estimate, route to the pin
-cw_d d vss 10f $ estimate, route to the steering gates
 .ends
 
 .subckt tismira_array vbp vbpc deliver cal trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 out0 out1 out2 out3 d0 d1 d2 d3 vdd vss
@@ -98,7 +100,4 @@ XB1 vbp vbpc deliver deliver_b cal cal_b trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
 XB2 vbp vbpc deliver deliver_b cal cal_b trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 out2 d2 vdd vss tismira_array_branch
 XB3 vbp vbpc deliver deliver_b cal cal_b trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 out3 d3 vdd vss tismira_array_branch
 
-* WIRING ESTIMATES
-cw_vbp vbp vss 60f $ estimate, gate line along four branches
-cw_vbpc vbpc vss 30f $ estimate, cascode gate line
 .ends

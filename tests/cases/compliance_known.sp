@@ -53,5 +53,6 @@ vout2 out2 0 0.6
 bout2 0 out2 i = (v(deliver) > 0.9) * (v(current2) + 0.1u) * (1 + 0.02 * (v(out2) - 0.6))
 vout3 out3 0 0.6
 bout3 0 out3 i = (v(deliver) > 0.9) * (v(current3) + 0.1u) * (1 + 0.0 * (v(out3) - 0.6))
+.include benches/measure/trim_search.spice
 .include benches/measure/compliance.spice
 .end
