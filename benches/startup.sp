@@ -1,4 +1,4 @@
-Tismira bias start-up, analog core
+Tismira bias start-up, analog core delivering at code 16
 .include cells/tismira_analog.spice
 .include cells/tismira_biasgen.spice
 .include cells/tismira_refsink.spice
@@ -8,12 +8,13 @@ Tismira bias start-up, analog core
 .include cells/tismira_comparator.spice
 
 * SUPPLY
-* ramp with en low, en pulses, then a power cycle and a second ramp with en high
-vsupply vdd 0 pwl(0 0 1m {vdd} 1.25m {vdd} 1.26m 0 1.4m 0 2.4m {vdd})
+* A 1 ms ramp with en low, a power cycle into a 2 us ramp, and a power cycle into a 1 ms ramp
+vsupply vdd 0 pwl(0 0 1m {vdd} 1.16m {vdd} 1.17m 0 1.3m 0 1.302m {vdd} 1.36m {vdd} 1.37m 0 1.5m 0 2.5m {vdd})
 
 * ENABLE
-* en comes from a buffer on vdd, so it follows vdd while high
-ven_state en_state 0 pwl(0 0 1.1m 0 1.100005m 1 1.15m 1 1.150005m 0 1.2m 0 1.200005m 1)
+* en rises with vdd settled at 1.1 ms, at the end of the 2 us ramp at 1.302 ms, and is high
+* through the last ramp. It comes from a buffer on vdd, so it follows vdd while high.
+ven_state en_state 0 pwl(0 0 1.1m 0 1.100005m 1 1.15m 1 1.150005m 0 1.302m 0 1.302005m 1)
 ben en_drive 0 v = v(vdd) * v(en_state)
 ren en_drive en 1k
 
@@ -22,10 +23,10 @@ iref 0 iref 10u
 rsource iref 0 100meg
 csource iref 0 5p
 
-* CONTROLS IN RESET
-* The sequencer holds its reset state while vdd ramps, and its buffers' highs follow vdd.
-rcal cal vdd 1k
-rdeliver deliver 0 1k
+* CONTROLS DELIVERING AT CODE 16
+* The sequencer's outputs after done, from buffers on vdd, so a high control follows vdd.
+rcal cal 0 1k
+rdeliver deliver vdd 1k
 raz az vdd 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
@@ -69,16 +70,13 @@ xcore iref en cal deliver az
 + sel0 sel1 sel2 sel3 park0 park1 park2 park3 cmp out0 out1 out2 out3 vdd 0 tismira_analog
 
 * Gear integration: the trapezoidal rule rings point to point on vbnc, which has no bypass.
-.option method=gear
+* A tight relative tolerance keeps the solver's own error well inside the 0.1% settling band.
+.option method=gear reltol=1e-5
 
 .control
 set num_threads=1
-save v(vdd) v(iref) v(xcore.vbnc) v(xcore.vbp) v(xcore.vbpc)
-tran 10n 2.45m 0 0.2u
-let vbnc = v(xcore.vbnc)
-let vbp = v(xcore.vbp)
-let vbpc = v(xcore.vbpc)
-
+save v(vdd) v(iref) i(vout0) i(vout1) i(vout2) i(vout3)
+tran 10n 2.55m 0 0.2u
 .endc
 
 .include benches/measure/startup.spice

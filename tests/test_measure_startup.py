@@ -1,24 +1,48 @@
+import math
+
 import pytest
+
+SETTLE = math.log(1000)
 
 
 def test_known_answer(ngspice, case):
     run = ngspice(case("startup_known.sp"))
     assert not run.errors
-    assert run.figures["settle_us"] == pytest.approx(3.684, abs=0.01)
+    assert run.figures["settle_us"] == pytest.approx(1.0 * SETTLE, abs=0.01)
     assert run.figures["pin_max_v"] == pytest.approx(1.25, abs=0.005)
     assert run.figures["pin_headroom_v"] == pytest.approx(0.55, abs=0.005)
 
 
-def test_slowest_line_first(ngspice, case):
-    text = case("startup_known.sp").replace("(time - v(start)) / 0.3u", "(time - v(start)) / 1.5u")
+def test_slowest_branch_first(ngspice, case):
+    text = case("startup_known.sp").replace("(0.3u * v(scale))", "(1.5u * v(scale))")
     run = ngspice(text)
-    assert run.figures["settle_us"] == pytest.approx(1.5 * 3.912, abs=0.02)
+    assert run.figures["settle_us"] == pytest.approx(1.5 * 1.25 * SETTLE, abs=0.02)
 
 
-def test_slowest_line_last(ngspice, case):
-    text = case("startup_known.sp").replace("(time - v(start)) / 0.2u", "(time - v(start)) / 1.2u")
+def test_slowest_branch_last(ngspice, case):
+    text = case("startup_known.sp").replace("(0.2u * v(scale))", "(1.2u * v(scale))")
     run = ngspice(text)
-    assert run.figures["settle_us"] == pytest.approx(1.2 * 4.605, abs=0.02)
+    assert run.figures["settle_us"] == pytest.approx(1.2 * 1.25 * SETTLE, abs=0.02)
+
+
+def test_slowest_case_first(ngspice, case):
+    text = case("startup_known.sp").replace("1.25 : 1)", "1.25 : 1.5)")
+    run = ngspice(text)
+    assert run.figures["settle_us"] == pytest.approx(0.8 * 1.5 * SETTLE, abs=0.02)
+
+
+def test_slowest_case_last(ngspice, case):
+    text = case("startup_known.sp").replace("? 0.9 :", "? 1.6 :")
+    run = ngspice(text)
+    assert run.figures["settle_us"] == pytest.approx(0.8 * 1.6 * SETTLE, abs=0.02)
+
+
+def test_last_exit_from_band_counts(ngspice, case):
+    # A bump of 0.3% (0.0591 uA on 19.7 uA) centred 8 us after each start leaves the 0.1% band until 8 + sqrt(ln 3) us.
+    bump = " + 0.0591u * exp(-((time - v(start) - 8u) / 1u) ^ 2)"
+    text = case("startup_known.sp").replace("(0.5u * v(scale))))", "(0.5u * v(scale))))" + bump)
+    run = ngspice(text)
+    assert run.figures["settle_us"] == pytest.approx(8 + math.sqrt(math.log(3)), abs=0.02)
 
 
 def test_pin_above_supply_gives_negative_headroom(ngspice, case):
@@ -27,7 +51,7 @@ def test_pin_above_supply_gives_negative_headroom(ngspice, case):
     assert run.figures["pin_headroom_v"] == pytest.approx(-0.5, abs=0.005)
 
 
-def test_missing_line_gives_no_settling(ngspice, case):
-    text = case("startup_known.sp").replace("bvbpc vbpc 0", "bvbpc other 0")
+def test_missing_branch_gives_no_settling(ngspice, case):
+    text = case("startup_known.sp").replace("vout2 out2 0 0.6", "rout2 out2 0 1")
     run = ngspice(text)
     assert "settle_us" not in run.figures

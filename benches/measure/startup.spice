@@ -4,7 +4,7 @@
 let pin_max = -1
 let vdd_end = -1
 meas tran pin_max max v(iref)
-meas tran vdd_end find v(vdd) at=2.45m
+meas tran vdd_end find v(vdd) at=2.55m
 if pin_max > 0 & vdd_end > 0
   let pin_max_v = pin_max
   let pin_headroom_v = vdd_end - pin_max
@@ -13,33 +13,34 @@ if pin_max > 0 & vdd_end > 0
 end
 
 * SETTLING
-* Three phases: en rising twice with vdd settled, then vdd settling after a ramp with en high.
-* A line counts only when its final value and its last 1% crossing were both measured, and
-* a measure that fails keeps its old value, so each one starts from an impossible value.
+* Three cases, each timed from the later of vdd settling and en rising: en rising with vdd
+* settled, en rising at the end of a 2 us supply ramp, and the end of a 1 ms ramp with en high.
+* A branch settles at the last time its output current leaves 0.1% of its value at the end of
+* the case. A measure that fails keeps its old value, so each one starts from an impossible value.
 let starts = vector(3)
 let ends = vector(3)
 let starts[0] = 1.1m
 let ends[0] = 1.15m
-let starts[1] = 1.2m
-let ends[1] = 1.25m
-let starts[2] = 2.4m
-let ends[2] = 2.45m
+let starts[1] = 1.302m
+let ends[1] = 1.352m
+let starts[2] = 2.5m
+let ends[2] = 2.55m
 let settle_worst = 0
 let settle_count = 0
-foreach phase 0 1 2
-  let t0 = starts[$phase]
-  let t1 = ends[$phase]
+foreach case 0 1 2
+  let t0 = starts[$case]
+  let t1 = ends[$case]
   let window = (time >= t0) * (time <= t1)
-  foreach line iref vbnc vbp vbpc
+  foreach branch 0 1 2 3
     let final = 0
-    meas tran final find $line at=$&t1
+    meas tran final find i(vout$branch) at=$&t1
     if final > 0
-      let deviation = abs($line - final) / final
-      if vecmax(deviation * window) < 0.01
+      let deviation = abs(i(vout$branch) - final) / final
+      if vecmax(deviation * window) < 0.001
         let settle_count = settle_count + 1
       else
         let settle_at = 0
-        meas tran settle_at when deviation=0.01 cross=last from=$&t0 to=$&t1
+        meas tran settle_at when deviation=0.001 cross=last from=$&t0 to=$&t1
         if settle_at > t0
           if settle_at - t0 > settle_worst
             let settle_worst = settle_at - t0

@@ -1,15 +1,22 @@
-Startup measurement on bias lines with known exponential settling
-* After each phase start (1.1, 1.2 and 2.4 ms) every line falls from twice its final value
-* with its own time constant, so it reaches 1% after tau * ln(100). vbnc is the slowest, at
-* 0.8 us, which gives settle_us = 3.684. The pin peaks at 1.25 V against a final vdd of 1.8 V.
-vsupply vdd 0 pwl(0 0 1m 1.8 1.25m 1.8 1.26m 0 1.4m 0 2.4m 1.8)
-bstart start 0 v = time >= 2.4m ? 2.4m : (time >= 1.2m ? 1.2m : 1.1m)
-biref iref 0 v = time < 1.1m ? 1.25 * time / 1.1m : 0.7 * (1 + 0.5 * exp(-(time - v(start)) / 0.3u))
-bvbnc vbnc 0 v = time < 1.1m ? 0 : 1.0 * (1 + exp(-(time - v(start)) / 0.8u))
-bvbp vbp 0 v = time < 1.1m ? 0 : 0.8 * (1 + exp(-(time - v(start)) / 0.5u))
-bvbpc vbpc 0 v = time < 1.1m ? 0 : 0.4 * (1 + exp(-(time - v(start)) / 0.2u))
+Startup measurement on branch currents with known exponential settling
+* From each case start (1.1, 1.302 and 2.5 ms) every output current falls from twice its final
+* value with its own time constant, scaled by 1, 1.25 and 0.9 in the three cases, so it stays
+* outside 0.1% for tau * ln(1000). Branch 2 in the second case is the slowest, at 1 us, which
+* gives settle_us = 6.908. The pin peaks at 1.25 V against a final vdd of 1.8 V.
+vsupply vdd 0 pwl(0 0 1m 1.8 1.16m 1.8 1.17m 0 1.3m 0 1.302m 1.8 1.36m 1.8 1.37m 0 1.5m 0 2.5m 1.8)
+bstart start 0 v = time >= 2.5m ? 2.5m : (time >= 1.302m ? 1.302m : 1.1m)
+bscale scale 0 v = time >= 2.5m ? 0.9 : (time >= 1.302m ? 1.25 : 1)
+biref iref 0 v = time < 1.1m ? 1.25 * time / 1.1m : 0.7
+vout0 out0 0 0.6
+vout1 out1 0 0.6
+vout2 out2 0 0.6
+vout3 out3 0 0.6
+bout0 0 out0 i = time < 1.1m ? 0 : 20.1u * (1 + exp(-(time - v(start)) / (0.3u * v(scale))))
+bout1 0 out1 i = time < 1.1m ? 0 : 19.7u * (1 + exp(-(time - v(start)) / (0.5u * v(scale))))
+bout2 0 out2 i = time < 1.1m ? 0 : 20.4u * (1 + exp(-(time - v(start)) / (0.8u * v(scale))))
+bout3 0 out3 i = time < 1.1m ? 0 : 19.9u * (1 + exp(-(time - v(start)) / (0.2u * v(scale))))
 .control
-tran 10n 2.45m 0 20n
+tran 10n 2.55m 0 20n
 .endc
 .include benches/measure/startup.spice
 .end
