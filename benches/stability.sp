@@ -1,44 +1,71 @@
-Comparator autozero loop stability
+Comparator autozero loop stability, analog core with branch 0 on the sense node
+.include cells/tismira_analog.spice
+.include cells/tismira_biasgen.spice
+.include cells/tismira_refsink.spice
+.include cells/tismira_bypass.spice
+.include cells/tismira_array.spice
+.include cells/tismira_steer.spice
 .include cells/tismira_comparator.spice
 
-* SUPPLY AND CONTROLS
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vaz az_drive vss {vdd}
-Raz az_drive az 1k
-Vcal cal_drive vss {vdd}
-Rcal cal_drive cal 1k
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+iref 0 iref 10u
+rref iref 0 100meg
+cref iref 0 5p
 
-* PMOS BIAS LINE
-Iunit vbp vss 0.2u
-XMunit vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cbypass vbp vdd 20p
+* CONTROLS IN THE FIRST AUTOZERO OF BRANCH 0
+* Code 16 is the first trial. A high control comes from a buffer on vdd, so it is tied to vdd.
+ren en vdd 1k
+rcal cal vdd 1k
+rdeliver deliver 0 1k
+raz az vdd 1k
+rsel0 sel0 vdd 1k
+rsel1 sel1 0 1k
+rsel2 sel2 0 1k
+rsel3 sel3 0 1k
+rpark0 park0 0 1k
+rpark1 park1 vdd 1k
+rpark2 park2 vdd 1k
+rpark3 park3 vdd 1k
+rtrim0_0 trim0_0 0 1k
+rtrim0_1 trim0_1 0 1k
+rtrim0_2 trim0_2 0 1k
+rtrim0_3 trim0_3 0 1k
+rtrim0_4 trim0_4 vdd 1k
+rtrim1_0 trim1_0 0 1k
+rtrim1_1 trim1_1 0 1k
+rtrim1_2 trim1_2 0 1k
+rtrim1_3 trim1_3 0 1k
+rtrim1_4 trim1_4 vdd 1k
+rtrim2_0 trim2_0 0 1k
+rtrim2_1 trim2_1 0 1k
+rtrim2_2 trim2_2 0 1k
+rtrim2_3 trim2_3 0 1k
+rtrim2_4 trim2_4 vdd 1k
+rtrim3_0 trim3_0 0 1k
+rtrim3_1 trim3_1 0 1k
+rtrim3_2 trim3_2 0 1k
+rtrim3_3 trim3_3 0 1k
+rtrim3_4 trim3_4 vdd 1k
 
-* BRANCH UNDER TEST
-Ibranch pgate vss 20u
-XMbr_ref bref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMbr_refc pgate pcas bref vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Vpcas pgate pcas 0.3
-Cpgate pgate vdd 10p
-XMbr bmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMbr_c sense pcas bmid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* OUTPUTS HELD AT 0.6 V
+vout0 out0 0 0.6
+vout1 out1 0 0.6
+vout2 out2 0 0.6
+vout3 out3 0 0.6
 
-* REFERENCE SINK
-Isink vdd ngate 20u
-XMsk_refc ngate ncas sref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsk_ref sref ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vncas ncas ngate 0.3
-Cngate ngate vss 1p
-XMsk_c sense ncas smid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsk smid ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* COMPARATOR OUTPUT INTO ITS KIT INVERTER
+xbelow cmp 0 0 vdd vdd below sky130_fd_sc_hd__inv_1
 
-* COMPARATOR AND ITS LOAD
-Xcmp sense feedback az cal cmp vbp vdd vss tismira_comparator
-Cinv cmp vss 2f
+xcore iref en cal deliver az
++ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
++ sel0 sel1 sel2 sel3 park0 park1 park2 park3 cmp out0 out1 out2 out3 sense feedback vbnc vbp vbpc vdd 0 tismira_analog_open
 
 * LOOP BREAK
-Vinject feedback sense dc 0 ac 0
-Iinject vss sense dc 0 ac 0
+* The autozero return is cut from the sense node, with the injection sources in the cut.
+vinject feedback sense dc 0 ac 0
+iinject 0 sense dc 0 ac 0
 
 .control
 set num_threads=1

@@ -40,6 +40,15 @@ XPP3 d3 park_b3 park_node vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=
 XPIP3 park_b3 park3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPIN3 park_b3 park3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* SENSE HOLD
+* While no branch is on the sense node the stack holds sense at vss. The iref shunt drives the
+* sink's mirror node below vss when power comes up, and a floating sense node follows it through
+* the sink cascode.
+XHOLD0 sense sel_b0 hold1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W=2 keeps sense within 15 mV of vss at that kick, L=0.5 for 14 pA when open at ff_hot
+XHOLD1 hold1 sel_b1 hold2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHOLD2 hold2 sel_b2 hold3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHOLD3 hold3 sel_b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * PARK LOAD
 XLOAD park_node park_node vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds 20 to 80 uA between 0.55 and 0.78 V, close to the sense node
 cw_park park_node vss 15f $ estimate, rail past the four branches

@@ -43,21 +43,25 @@ if t_reset > 0 & t_done > t_reset & t_edge > 0
     let branch_ua = currents[3] * 1e6
     echo "branch3_ua = $&branch_ua"
 
-    * SUPPLY CURRENT LESS THE DELIVERED BRANCHES
-    * Calibration and the steady state after done are weighted equally.
+    * SUPPLY CURRENT LESS THE DELIVERED OUTPUTS
+    * The output pin currents are taken out at each instant, so the branches parked during
+    * calibration count as the IP's own draw. Calibration and the steady state after done are
+    * weighted equally.
+    let idd_own = i(vidd) - i(vout0) - i(vout1) - i(vout2) - i(vout3)
     let idd_cal = -1
     let idd_steady = -1
-    meas tran idd_cal avg i(vidd) from=$&t_reset to=$&t_done
-    meas tran idd_steady avg i(vidd) from=$&t_done to=$&t_end
+    meas tran idd_cal avg idd_own from=$&t_reset to=$&t_done
+    meas tran idd_steady avg idd_own from=$&t_done to=$&t_end
     if idd_cal > 0 & idd_steady > 0
-      let idd_ua = (0.5 * (idd_cal + idd_steady) - 4 * mean(currents)) * 1e6
+      let idd_ua = 0.5 * (idd_cal + idd_steady) * 1e6
       echo "idd_ua = $&idd_ua"
     end
 
     * FINAL CODES
-    * The codes are static after done, so they are read at the last time point.
+    * The codes are static after done, so they are read at the last time point. Every level
+    * starts below any real one, so a missing code line prints no code.
     let last = length(time) - 1
-    let levels = vector(20)
+    let levels = vector(20) * 0 - 1
     let levels[0] = v(code0_0)[last]
     let levels[1] = v(code0_1)[last]
     let levels[2] = v(code0_2)[last]
@@ -100,5 +104,14 @@ if t_reset > 0 & t_done > t_reset & t_edge > 0
       echo "code3 = $&code"
     end
   end
+end
+
+* LOWEST SENSE VOLTAGE
+* Taken over the whole run, the supply ramp included.
+let sense_low = 1e9
+meas tran sense_low min v(xdut.xcore.sense)
+if sense_low < 1e9
+  let sense_min_v = sense_low
+  echo "sense_min_v = $&sense_min_v"
 end
 .endc

@@ -1,20 +1,23 @@
 Calibrate measurement on signals with a known answer
-* done rises 10 ns after the 51st clock edge that follows the reset release, the branches
-* settle at 20.1, 19.7, 20.4 and 19.9 uA, and the supply takes 130 uA during calibration and
-* 120 uA after done, so idd_ua = 125 - 80.1 = 44.9 and error_pct = 2.0 (branch 2).
+* done rises 10 ns after the 51st clock edge that follows the reset release. The outputs deliver
+* nothing until done and then 20.1, 19.7, 20.4 and 19.9 uA, so error_pct = 2.0 (branch 2). The
+* supply takes 500 uA before the reset release, 130 uA during calibration and 120 uA after done,
+* so idd_ua = (130 + 120 - 80.1) / 2 = 84.95. Sense dips to -0.12 V at 1 us and to -0.03 V at
+* 30 us and peaks at 1.05 V, so sense_min_v = -0.12.
 vclk clk 0 pulse(0 1.8 0.5u 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 2.2u 0 2.205u 1.8)
 vdone done 0 pwl(0 0 52.51u 0 52.515u 1.8)
-iidd 0 supply pwl(0 130u 52.51u 130u 52.52u 120u)
+iidd 0 supply pwl(0 500u 2.1u 500u 2.11u 130u 52.5125u 130u 52.5135u 120u)
 vidd supply 0 0
-ibranch0 0 out0 pwl(0 0 52.5u 0 53u 20.1u)
-ibranch1 0 out1 pwl(0 0 52.5u 0 53u 19.7u)
-ibranch2 0 out2 pwl(0 0 52.5u 0 53u 20.4u)
-ibranch3 0 out3 pwl(0 0 52.5u 0 53u 19.9u)
+ibranch0 0 out0 pwl(0 0 52.5125u 0 52.5135u 20.1u)
+ibranch1 0 out1 pwl(0 0 52.5125u 0 52.5135u 19.7u)
+ibranch2 0 out2 pwl(0 0 52.5125u 0 52.5135u 20.4u)
+ibranch3 0 out3 pwl(0 0 52.5125u 0 52.5135u 19.9u)
 vout0 out0 0 0
 vout1 out1 0 0
 vout2 out2 0 0
 vout3 out3 0 0
+vsense xdut.xcore.sense 0 pwl(0 0.5 1u -0.12 2u 0.6 20u 1.05 21u 0.6 30u -0.03 31u 0.65)
 * codes 24, 15, 9 and 29
 vc00 code0_0 0 0
 vc01 code0_1 0 0
