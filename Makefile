@@ -7,15 +7,21 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/tismira_cal.sv
 COSIM := $(BUILD)/rtl/tismira_cal_cosim.vvp
+PYTHON_EXE ?= python3
+GDS := $(BUILD)/gds/tismira_refsink.gds $(BUILD)/gds/tismira_array.gds
 
 .PHONY: all calibrate test check signoff clean
 
-all: $(COSIM)
+all: $(COSIM) $(GDS)
 
 # SEQUENCER FOR D_COSIM
 $(COSIM): $(RTL) rtl/tismira_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# DRAWN CORE
+$(GDS) &: layout/tismira_core.py
+	$(PYTHON_EXE) layout/tismira_core.py
 
 # MAIN JOB
 calibrate: all
