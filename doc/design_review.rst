@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any design work, by reviewers who had no part in it and read
 only the requirements and the plan. Each finding below was shown with a failing case, and each
 names the bench or run that now covers it. A second review of the plan, also by reading,
-added case S1. Case C1 is a change made during the design, which the same kind of review has not
-seen yet.
+added case S1. Case C1 is a change made during the design. A review of the first whole circuit,
+by a reviewer who had no part in it, read the netlists, benches and notes and ran operating points
+on a scratch copy. It found D1 to D5 and checked C1. The vbnc kick when cal falls, which it
+worked by hand at about 1 mV, was simulated once since: it is larger, and stands in the pending
+list (figures in the failure notes).
 
 .. list-table::
    :header-rows: 1
@@ -113,4 +116,52 @@ seen yet.
      - The vbpc replica now places the mirrors 68 to 108 mV beyond saturation, outside the
        planned 50 to 70 mV. Headroom at ss_hot with the output at vdd - 0.5 V still holds.
      - Row compliance at every corner, which includes the top of the range at ss_hot (in CI
-       now). An independent review of this change is still open in the pending list.
+       now). The review of the first circuit found the stacks sound at every corner: at ss_hot
+       with the output at 1.12 V the main mirror, trim unit and output cascode sat 94, 80 and
+       117 mV beyond saturation, at ss_cold 79, 61 and 199 mV, at ff_hot 62, 54 and 150 mV, and
+       compliance over the 12 samples at tt read 0.35 to 0.74%. The D1 fix has since changed
+       the bias generator, and the row compliance covers the new stacks.
+   * - D1
+     - The main mirror (W=42 L=1) carried about 85% of each branch and the vbp diode was made of
+       W=2 L=5 units, so a branch trimmed at 27 C moved -3.7% and +2.9% at -20 and 100 C at
+       tt, and one trimmed at -20 C moved +6.8% at 100 C at ss.
+     - Serious
+     - The vbp diode is a scaled copy of one branch: two W=10.5 L=1 fingers of the main
+       mirror and nine W=2 L=5 trim units, about half a branch. The vbpc and vbnc replicas
+       are built from the same two parts, and the main mirror is four such fingers.
+     - Drift bench at every corner (project row drift, at most 1%), on the extracted array
+       and sink, in CI now. The drift curve waits for the datasheet.
+   * - D2
+     - Each bias line counted as settled within 1% of its own voltage, which at tt is a 9.5%
+       branch-current error, and the last case started only after a 1 ms ramp, when the lines
+       already followed vdd.
+     - Minor
+     - settle_us is the time until every output current is within 0.1% of its final value for
+       good, from the later of vdd at its corner value and en rising, over three cases: en
+       rising with vdd settled, the calibrate bench's 2 us ramp with en high, and a 1 ms ramp.
+     - Startup bench at every corner (row startup), in CI now.
+   * - D3
+     - The stability bench built its own branch and sink from bench sources, so the drawn
+       sink's drain capacitance at sense would never reach it.
+     - Minor
+     - The loop is broken inside the real analog core (the open core with sense and the
+       comparator's feedback apart), branch 0 on the sense node at code 16, with the real
+       steer, sink and array.
+     - Stability bench at every corner (row stability), on the extracted array and sink, in
+       CI now.
+   * - D4
+     - The supply-current figure subtracted four trimmed branch currents over the whole
+       window, though the branches flow into the park load during calibration: 21.3 uA at tt
+       in place of about 61 uA.
+     - Minor
+     - The output-pin currents are subtracted at each instant, and calibration and 20 us of
+       steady state are weighted equally.
+     - Calibrate bench (row supply_current), in CI now.
+   * - D5
+     - Sense fell to -0.25 V at tt and -0.18 V at ss_cold for a few microseconds after reset,
+       which forward-biases the sink's drain junction.
+     - Minor
+     - A stack of four nfets, one gated by each branch's inverted select, holds sense at vss
+       while no branch is selected.
+     - Calibrate bench at every corner, which prints the lowest sense voltage (project row
+       sense_in_rails, at least -0.05 V), in CI now.

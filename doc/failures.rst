@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each note gives what went wrong on the way to the first whole circuit, its cause and the fix.
+Each note gives what went wrong on the way to the first whole circuit, in the repairs after its
+review and in drawing the core, with its cause and the fix.
 
 Bias generator
 --------------
@@ -63,6 +64,47 @@ Sequencer and top level
   point between them reads as unknown, so a clock passing through unknown counted as two rising
   edges. The bridge has one threshold at half the supply, and done rises at cycle 51.
 
+Repairs after the review of the first circuit
+---------------------------------------------
+
+- **Output drifted with temperature after trim.** The main mirror was one W=42 L=1 device, about
+  85% of a branch, while the vbp diode was made of W=2 L=5 units, so the ratio of branch to diode
+  moved with temperature. The review measured a branch trimmed at 27 C moving -3.7% and +2.9% at
+  -20 and 100 C at tt. The diode is now half a branch: two W=10.5 L=1 fingers of the main mirror
+  and nine trim units, and the vbpc and vbnc replicas are built from the same two parts. The main
+  mirror is four such fingers, so that the layout can interleave them.
+- **Sense below vss before the first handover.** At power-up the iref shunt pulls the pin down,
+  the sink mirror's inner node went to -0.36 V, and the floating sense node followed it, to
+  -0.277 V at tt and -0.132 V at ss_cold. Holding the sink off did not help, because sense stayed
+  floating. A stack of four small nfets in series, each gated by one branch's inverted select,
+  now holds sense at vss while no branch is selected (W=2 L=0.5, leaking 13.6 pA at ff_hot).
+- **vbnc kick larger than worked by hand.** The hand estimate was about 1 mV. Simulated once at
+  tt on the schematic analog core: when cal falls vbnc dips 10 mV, then rises 77 mV at
+  128 ns, and is back within 1 mV at 1.7 us. The iref pin dips 21.7 mV, and every output sags
+  from 20.0 to 18.35 uA (-8.3%) at 290 ns, within 1% at 1.18 us and 0.1% at 1.8 us. The sink's
+  mirror devices go into triode as the sink switches off, and their gate charge pulls the iref
+  node. It is not fixed and stands in the pending list. The calibrate run at
+  ss_cold with the drawn blocks shows the same sag: the outputs read 18.3 uA 0.3 us after done
+  and 19.9 uA 1 us after it.
+- **Codes made up from missing lines.** The calibrate measurement read the final codes into a
+  vector that started at 0, 1, 2 and so on, so a missing code line left a plausible level and a
+  code was printed for it. Every level now starts below any real one.
+- **Supply current counted branches that were not delivered.** The figure subtracted four trimmed
+  branch currents over the whole window, 22.3 uA at tt, though the branches flow into the park
+  load during calibration. It now subtracts the output-pin currents at each instant, which gives
+  about 62 uA at tt.
+
+Drawn core
+----------
+
+- **Headroom sweep slow.** A sweep of each output by its own source took minutes. One source
+  takes all four outputs, each through its own ammeter, in 5 mV steps.
+- **Stale value in the headroom measurement.** A measure that fails keeps its old value, so a
+  branch that never lost 1% could print the previous branch's figure. Each measure now starts
+  from an impossible value.
+- **DRC gaps.** The first array layout missed a via's enclosure on met1 and had two columns that
+  overlapped. Both were mended in the script.
+
 Stack margins
 -------------
 
@@ -70,7 +112,8 @@ Drain-source voltage beyond the saturation voltage, from one operating point of 
 after calibration (deliver high, code 15 on branch 0, outputs at 0.6 V). The deck is the
 compliance bench's netlist from `signoff sim signoff/tismira.toml supply startup compliance
 --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, with an operating point in place of its search,
-so the figures are from the schematic.
+so the figures are from the schematic. They are from the first whole circuit, before the main
+mirror and the bias generator's diode changed for drift, and have not been taken again since.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,8 @@
 """Plot one calibrate run: the sense node, the steering, done and the four outputs.
 
 Reruns the deck that 'signoff sim' left for a corner, with the inner nodes saved, and writes
-doc/calibrate_CORNER.png.
+doc/calibrate_CORNER.png. Usage: waveform.py [CORNER [RUN_FOLDER]], where RUN_FOLDER is the --out
+folder of that 'signoff sim' run (default build/signoff/tismira.sim.calibrate).
 """
 import pathlib
 import re
@@ -34,8 +35,8 @@ def read_ascii_raw(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def main(corner="tt"):
-    folder = ROOT / "build" / "signoff" / "tismira.sim.calibrate" / "spec" / "calibrate" / corner
+def main(corner="tt", run_folder="build/signoff/tismira.sim.calibrate"):
+    folder = ROOT / run_folder / "spec" / "calibrate" / corner
     deck = (folder / "run.sp").read_text()
     if "\ntran " not in deck:
         sys.exit(f"no calibrate run in {folder}: run 'signoff sim signoff/tismira.toml calibrate --corner {corner} --samples 0' first")
@@ -68,7 +69,10 @@ def main(corner="tt"):
     axes[3].set_ylabel("uA")
     axes[3].set_xlabel("time (us)")
     axes[3].legend(loc="upper left", ncol=4)
-    figure.suptitle(f"Calibrate bench, whole circuit on transistors, schematic, corner {corner}")
+    cells = (folder / "cells.spice").read_text() if (folder / "cells.spice").exists() else deck
+    drawn = [cell for cell in ("tismira_array", "tismira_refsink") if f"* {cell}, extracted by Magic" in cells]
+    netlist = f"{' and '.join(drawn)} extracted, the rest schematic" if drawn else "schematic"
+    figure.suptitle(f"Calibrate bench, whole circuit on transistors, {netlist}, corner {corner}")
     figure.tight_layout()
     output = ROOT / "doc" / f"calibrate_{corner}.png"
     figure.savefig(output, dpi=80)

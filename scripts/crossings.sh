@@ -1,0 +1,44 @@
+#!/usr/bin/env bash
+# Runs the benches once at the crossings of the specification's ranges, outside CI.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+cores=${CORES:-4}
+out=build/crossings
+mkdir -p "$out"
+
+# CONFIGURATION WITH THE PASSIVE CORNERS
+# The sign-off configuration is copied with two more corners, typical devices with passives high
+# and low, so that nothing in signoff/ changes.
+config="$out/crossings.toml"
+cat signoff/tismira.toml - > "$config" <<'CORNERS'
+
+[[corner]]
+name = "tt_passives_high"
+process = "tt"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "tt_passives_low"
+process = "tt"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+CORNERS
+
+# CROSSINGS
+benches=${BENCHES:-"stability supply compliance drift startup noise calibrate"}
+status=0
+run() {
+  local name=$1
+  shift
+  signoff sim "$config" $benches --samples 0 -j "$cores" --out "$out/$name" "$@" > "$out/$name.log" 2>&1 || status=1
+  echo "$name: $(tail -n 1 "$out/$name.log")"
+}
+run ff_hot_low_supply --corner ff_hot --at vdd=1.62
+run ss_cold_high_supply --corner ss_cold --at vdd=1.98
+run tt_passives --corner tt_passives_high,tt_passives_low
+exit $status

@@ -23,57 +23,90 @@ resistance from 0.3 V to vdd - 0.5 V.
 
 ## Results
 
-Every figure below is from the schematic (transistor level, with junction areas and estimated
-wire and plate capacitances). Nothing is drawn or extracted yet, and no figure comes from the
-model, which is not built yet. The figures were made by the sign-off run of `make check`
-(`signoff run signoff/tismira.toml`) on this commit, which judges each row at the four corners
-of `signoff/tismira.limits.toml` and the mismatch rows over 12 fixed-seed samples at tt. Its
-verdict is SIGNOFF OPEN, because the rows of the model, the logic bench and the flow have no
-bench yet.
+The figures below were made on this commit by the sign-off runs of `make check`:
+`signoff run signoff/tismira.toml` judges each row of the specification at the four corners of
+`signoff/tismira.limits.toml` and the mismatch rows over 12 fixed-seed samples at tt, and
+`signoff run signoff/tismira_array.toml` and `signoff run signoff/tismira_refsink.toml` judge the
+two drawn blocks alone. In every bench of the first run the output array and the reference sink
+are their extracted layouts (capacitance only, from `layout/tismira_core.py`), and the bias
+generator, bypass, steering gates, comparator and the kit's logic cells are schematics, with
+junction areas and estimated wire and plate capacitances. No figure comes from the model, which
+is not built yet. The first run's verdict is SIGNOFF OPEN, because the rows of the model, the
+logic bench and the flow have no bench yet; the two drawn blocks' runs end SIGNOFF PASS.
 
-| Row | Limit | Value | Worst corner |
-|---|---|---|---|
-| function_typical | at most 2.5 % | 0.34 % | tt |
-| accuracy | at most 2.5 % | 0.53 % | ss_cold |
-| accuracy_mismatch | at most 2.5 % | 0.89 % | tt, sample 4 of 12 |
-| trim_low | at least code 1 | 9 | ff_hot |
-| trim_high | at most code 30 | 21 | ss_cold |
-| trim_low_mismatch | at least code 1 | 11 | tt, sample 4 of 12 |
-| trim_high_mismatch | at most code 30 | 16 | tt, sample 6 of 12 |
-| compliance | at most 1 % | 0.74 % | ff_hot |
-| supply_rejection | at most 2 uA/V | 1.36 uA/V | ss_cold |
-| timing | at most 60 cycles | 51 | every corner |
-| supply_current | at most 100 uA | 21.3 uA | tt |
-| startup | at most 5 us | 4.16 us | ss_hot |
-| stability | at least 60 deg | 89.5 deg | ss_cold |
-| model_agreement | at most 1 code | not built | |
-| logic_bench, logic_reset | no failure, no unknown | not built | |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | |
-| accuracy_1pct (stretch) | at most 1 % | 0.53 % | ss_cold |
-| noise (stretch, from .noise) | below 20 nA | 8.85 nA | ff_hot |
-| spread_before_trim (reported) | none | 7.34 % | ff_hot |
-| startup_pin_voltage (project row) | at least 0 V | 0.37 V | ss_cold |
+| Row | Limit | Worst | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| function_typical | at most 2.5 % | 0.43 % | tt | array and sink extracted | tismira |
+| accuracy | at most 2.5 % | 0.51 % | ff_hot | array and sink extracted | tismira |
+| accuracy_mismatch | at most 2.5 % | 0.86 % | tt, sample 9 of 12 | array and sink extracted | tismira |
+| trim_low | at least code 1 | 14 | tt | array and sink extracted | tismira |
+| trim_high | at most code 30 | 15 | ss_cold | array and sink extracted | tismira |
+| trim_low_mismatch | at least code 1 | 10 | tt, sample 4 of 12 | array and sink extracted | tismira |
+| trim_high_mismatch | at most code 30 | 20 | tt, sample 1 of 12 | array and sink extracted | tismira |
+| compliance | at most 1 % | 0.61 % | ff_hot | array and sink extracted | tismira |
+| supply_rejection | at most 2 uA/V | 1.27 uA/V | ss_cold | array and sink extracted | tismira |
+| timing | at most 60 cycles | 51 | every corner | array and sink extracted | tismira |
+| supply_current | at most 100 uA | 59.9 uA | tt | array and sink extracted | tismira |
+| startup | at most 5 us | 4.05 us | ss_hot | array and sink extracted | tismira |
+| stability | at least 60 deg | 88.4 deg | ss_hot | array and sink extracted | tismira |
+| model_agreement | at most 1 code | not built | | | |
+| logic_bench, logic_reset | no failure, no unknown | not built | | | |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | | |
+| accuracy_1pct (stretch) | at most 1 % | 0.51 % | ff_hot | array and sink extracted | tismira |
+| noise (stretch, from .noise) | below 20 nA | 8.87 nA | ff_hot | array and sink extracted | tismira |
+| spread_before_trim (reported) | none | 1.32 to 1.50 % | the four corners | array and sink extracted | tismira |
+| spread_before_trim_mismatch (reported) | none | 1.26 to 6.21 % | tt, 12 samples | array and sink extracted | tismira |
+| startup_pin_voltage (project row) | at least 0 V | 0.37 V | ss_cold | array and sink extracted | tismira |
+| drift (project row) | at most 1 % | 0.13 % | ss_hot | array and sink extracted | tismira |
+| sense_in_rails (project row) | at least -0.05 V | -0.013 V | ff_hot | array and sink extracted | tismira |
+| stack_headroom (tismira_array) | at most 0.47 V | 0.31 V | ff_hot | array extracted | tismira_array |
+| sink_ratio_mismatch (tismira_refsink) | sigma at most 0.25 % | 0.215 % | tt, 12 samples | sink extracted | tismira_refsink |
 
-We also drew the 12 mismatch samples at the other three corners, outside CI, with `signoff sim
-signoff/tismira.toml calibrate --corner tt,ss_cold,ss_hot,ff_hot --samples 12` on the same
-circuit. Over those 48 samples the worst error was 0.89 % and the codes stayed between 6 and 23.
+The supply current counts the branches that flow into the park load during calibration as the
+IP's own draw, and subtracts only what the output pins deliver at each instant. The drift row
+trims each output at its corner's temperature and runs it at the other end of -20 to 100 C;
+before the vbp diode was made a scaled copy of one branch, a branch moved -3.7% and +2.9% at tt.
 
-One calibrate run at tt took 2 min 10 s on one thread (`make calibrate`, timed on this machine
-with 8 cores), and the whole CI run about 10 minutes. The rows that are not met, and the parts of
-the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+Each bench also ran once at the crossings of the ranges (fast devices at 100 C and 1.62 V, slow
+devices at -20 C and 1.98 V, typical devices with the passives high and low), outside CI; every
+row was met there, and `doc/corners.rst` has the table and the commands.
 
-The plot below is the calibrate run at tt (schematic, made by `scripts/waveform.py tt` after
-`make calibrate`). The sense node leaves the trip point at each evaluate cycle, up when the
-branch is above the sink and down when it is below, and the autozero cycle brings it back. The
-four handovers show as the steps of sel and park, done rises at cycle 51, and the outputs settle
-at 20.07 uA with code 14.
+One calibrate run with the extracted blocks took 132 s at tt and 122 s at ss_cold on one thread,
+within the sign-off run above on this machine with 8 cores (times from the run folders), and
+131 s at ss_cold alone (`signoff sim signoff/tismira.toml calibrate --corner ss_cold --samples 0`,
+2 min 11 s). The sign-off run of `signoff/tismira.toml` took 11 min 24 s. The rows that are not
+met, and the parts of the specification that are not built yet, are listed in `signoff/pending`,
+which CI prints.
 
-![Calibrate run at tt](doc/calibrate_tt.png)
+The plot below is that calibrate run at ss_cold, with the array and the sink extracted (made by
+`scripts/waveform.py ss_cold build/run/cal_ss_cold` after the `signoff sim` command above with
+`--out build/run/cal_ss_cold`). The sense node is held at vss until the first branch is steered
+onto it at 7.5 us. At each evaluate cycle sense leaves the trip point, up when the branch is
+above the sink and down when it is below, and the autozero cycle brings it back. The four
+handovers show as the steps of sel and park at 18.5, 29.5 and 40.5 us, done rises at cycle 51
+(52.5 us), and the outputs settle at 20.10 uA with code 15, after a sag to 18.3 uA as cal falls
+(the vbnc kick of the pending list).
 
-`doc/calibrate_ss_cold.png` is the same plot at ss_cold, the corner with the largest error
-(schematic, made the same way after `signoff sim signoff/tismira.toml calibrate --corner ss_cold
---samples 0`). The trip point is again near 0.65 V, the decisions swing sense between about
-0.2 V and 1.05 V, the codes end at 20 and 21, and the outputs settle at 19.91 and 20.11 uA.
+![Calibrate run at ss_cold](doc/calibrate_ss_cold.png)
+
+`doc/calibrate_tt.png` is the same plot at tt from the first whole circuit, before the repairs
+and the layout (schematic only).
+
+## Layout
+
+`layout/tismira_core.py` draws the output array and the reference sink with klayout.db, and
+`make` runs it into `build/gds/`. The array (71.2 x 85.9 um, 6114 um2, 270 devices with the
+dummies, 1291 fF of wiring) places the four branches' main mirror fingers and trim units in
+common centroid with a shorted dummy at each row end, and each branch's switches and cascodes in
+a block below its own columns. The sink (100.4 x 33.9 um, 3403 um2, 139.6 fF of wiring) places
+its reference diode and 1:2 sink as two palindromic rows of W=4 L=14 units with end dummies,
+inside a p-tap guard ring. Both pass the kit's KLayout DRC deck, Magic's full rules, LVS and a
+capacitance-only extraction in the sign-off runs above. The pictures are made from the GDS by
+`scripts/layout_png.py`.
+
+![Output array](doc/tismira_array.png)
+
+![Reference sink](doc/tismira_refsink.png)
 
 ## Use
 
@@ -88,12 +121,14 @@ make check         # builds everything, runs the project's tests and the sign-of
 cycle of done (`cycles`), the worst error and the supply current.
 
 The project needs these tools, which the machine image provides: ngspice 45 with its d_cosim code
-model and the Icarus Verilog library (ivlng), Icarus Verilog 13, Python 3 with venv, and
-`signoff`, the project's sign-off command. The SKY130 PDK is read from `$PDK_ROOT`. `make check`
+model and the Icarus Verilog library (ivlng), Icarus Verilog 13, Python 3 with venv, KLayout with
+its Python module (`$PYTHON_EXE`, else `python3`), Magic and Netgen, and `signoff`, the project's
+sign-off command, which `make check` needs. The SKY130 PDK is read from `$PDK_ROOT`. `make check`
 installs the Python packages in `requirements.txt` into `build/venv`.
 
 `signoff run signoff/tismira.toml` judges every row of the specification at every corner and over
-the mismatch samples. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+the mismatch samples, and `signoff/tismira_array.toml` and `signoff/tismira_refsink.toml` judge
+the drawn blocks. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list, and `make check` accepts it while
 the design is incomplete.
 
@@ -105,6 +140,7 @@ the design is incomplete.
 | rtl/ | the calibration sequencer in SystemVerilog, and the wrapper that gives d_cosim one input and one output vector |
 | benches/ | ngspice testbenches; each measurement is in benches/measure/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements on signals with known answers (cases in tests/cases/) |
-| doc/ | design review table, failure notes and plots |
-| scripts/ | the waveform plot of a calibrate run |
+| tests/ | tests of the measurements on signals with known answers (cases in tests/cases/), and the planted faults' patches (tests/faults/) |
+| layout/ | the layout script of the output array and the reference sink |
+| doc/ | design review table, failure notes, the corners at the crossings, plots and layout pictures |
+| scripts/ | the waveform plot of a calibrate run, the layout pictures and the crossing runs |
