@@ -9,7 +9,7 @@ low corner. The array and the sink are their extracted layouts (capacitance only
 blocks their schematics, and there is no mismatch (one nominal run a corner).
 
 The command was ``CORES=5 bash scripts/crossings.sh``, which copies signoff/tismira.toml with two
-more corners into build/crossings/ and runs::
+more corners into build/crossings/ and runs, each with ``-j 5`` and its own ``--out`` folder::
 
     signoff sim build/crossings/crossings.toml stability supply compliance drift startup noise calibrate --samples 0 --corner ff_hot --at vdd=1.62
     signoff sim build/crossings/crossings.toml stability supply compliance drift startup noise calibrate --samples 0 --corner ss_cold --at vdd=1.98

@@ -75,24 +75,28 @@ Repairs after the review of the first circuit
   mirror is four such fingers, so that the layout can interleave them.
 - **Sense below vss before the first handover.** At power-up the iref shunt pulls the pin down,
   the sink mirror's inner node went to -0.36 V, and the floating sense node followed it, to
-  -0.277 V at tt and -0.132 V at ss_cold. Holding the sink off did not help, because sense stayed
-  floating. A stack of four small nfets in series, each gated by one branch's inverted select,
-  now holds sense at vss while no branch is selected (W=2 L=0.5, leaking 13.6 pA at ff_hot).
+  -0.277 V at tt and -0.132 V at ss_cold (calibrate bench, schematic). Holding the sink off did
+  not help, because sense stayed floating. A stack of four small nfets in series, each gated by
+  one branch's inverted select, now holds sense at vss while no branch is selected (W=2 L=0.5,
+  leaking 13.6 pA at ff_hot in an operating point of the schematic). The calibrate runs of the
+  sign-off now read -0.009 to -0.013 V, with the array and sink extracted.
 - **vbnc kick larger than worked by hand.** The hand estimate was about 1 mV. Simulated once at
-  tt on the schematic analog core: when cal falls vbnc dips 10 mV, then rises 77 mV at
-  128 ns, and is back within 1 mV at 1.7 us. The iref pin dips 21.7 mV, and every output sags
-  from 20.0 to 18.35 uA (-8.3%) at 290 ns, within 1% at 1.18 us and 0.1% at 1.8 us. The sink's
-  mirror devices go into triode as the sink switches off, and their gate charge pulls the iref
-  node. It is not fixed and stands in the pending list. The calibrate run at
-  ss_cold with the drawn blocks shows the same sag: the outputs read 18.3 uA 0.3 us after done
-  and 19.9 uA 1 us after it.
+  tt on the schematic analog core, in a transient deck made for it and not kept in the project:
+  when cal falls vbnc dips 10 mV, then rises 77 mV at 128 ns, and is back within 1 mV at 1.7 us.
+  The iref pin dips 21.7 mV, and every output sags from 20.0 to 18.35 uA (-8.3%) at 290 ns,
+  within 1% at 1.18 us and 0.1% at 1.8 us. The sink's mirror devices go into triode as the sink
+  switches off, and their gate charge pulls the iref node. It is not fixed and stands in the
+  pending list. The calibrate run at ss_cold with the array and sink extracted (``signoff sim
+  signoff/tismira.toml calibrate --corner ss_cold --samples 0``) shows the same sag: the outputs
+  read 18.3 uA 0.3 us after done and 19.9 uA 1 us after it.
 - **Codes made up from missing lines.** The calibrate measurement read the final codes into a
   vector that started at 0, 1, 2 and so on, so a missing code line left a plausible level and a
   code was printed for it. Every level now starts below any real one.
 - **Supply current counted branches that were not delivered.** The figure subtracted four trimmed
-  branch currents over the whole window, 22.3 uA at tt, though the branches flow into the park
-  load during calibration. It now subtracts the output-pin currents at each instant, which gives
-  about 62 uA at tt.
+  branch currents over the whole window, 22.3 uA at tt on the schematic, though the branches flow
+  into the park load during calibration. It now subtracts the output-pin currents at each
+  instant, which gave 62.1 uA at tt on the schematic; the sign-off reads 59.9 uA with the array
+  and sink extracted.
 
 Drawn core
 ----------

@@ -23,7 +23,7 @@ resistance from 0.3 V to vdd - 0.5 V.
 
 ## Results
 
-The figures below were made on this commit by the sign-off runs of `make check`:
+The figures below were made on this circuit by the sign-off runs that `make check` makes:
 `signoff run signoff/tismira.toml` judges each row of the specification at the four corners of
 `signoff/tismira.limits.toml` and the mismatch rows over 12 fixed-seed samples at tt, and
 `signoff run signoff/tismira_array.toml` and `signoff run signoff/tismira_refsink.toml` judge the
