@@ -10,7 +10,7 @@ COSIM := $(BUILD)/rtl/tismira_cal_cosim.vvp
 PYTHON_EXE ?= python3
 GDS := $(BUILD)/gds/tismira_refsink.gds $(BUILD)/gds/tismira_array.gds
 
-.PHONY: all calibrate test check signoff clean
+.PHONY: all calibrate logic flow test check signoff clean
 
 all: $(COSIM) $(GDS)
 
@@ -32,6 +32,13 @@ build/venv/bin/python: requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q --no-cache-dir -r requirements.txt
 	@touch $@
+
+# LOGIC AND FLOW
+logic: $(RTL)
+	bash benches/logic/run.sh
+
+flow: $(RTL)
+	bash flow/run.sh
 
 # OWN TESTS
 test: all $(PYTHON)
