@@ -10,7 +10,7 @@ COSIM := $(BUILD)/rtl/tismira_cal_cosim.vvp
 PYTHON_EXE ?= python3
 GDS := $(BUILD)/gds/tismira_refsink.gds $(BUILD)/gds/tismira_array.gds
 
-.PHONY: all calibrate logic flow test check signoff clean
+.PHONY: all calibrate mismatch yield logic flow test check signoff clean
 
 all: $(COSIM) $(GDS)
 
@@ -26,6 +26,14 @@ $(GDS) &: layout/tismira_core.py
 # MAIN JOB
 calibrate: all
 	signoff sim signoff/tismira.toml calibrate --corner tt --samples 0
+
+# MODEL
+mismatch: $(PYTHON)
+	$(PYTHON) model/mismatch.py
+
+# A corner whose run fails is recorded as failed in doc/yield.rst, and the target then fails.
+yield: all $(PYTHON)
+	$(PYTHON) model/record.py
 
 # PYTHON ENVIRONMENT
 build/venv/bin/python: requirements.txt
