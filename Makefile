@@ -10,7 +10,7 @@ COSIM := $(BUILD)/rtl/tismira_cal_cosim.vvp
 PYTHON_EXE ?= python3
 GDS := $(BUILD)/gds/tismira_refsink.gds $(BUILD)/gds/tismira_array.gds
 
-.PHONY: all calibrate mismatch yield logic flow test check signoff clean
+.PHONY: all calibrate mismatch yield logic flow datasheet datasheet-model test check signoff clean
 
 all: $(COSIM) $(GDS)
 
@@ -51,6 +51,19 @@ flow: $(RTL)
 # OWN TESTS
 test: all $(PYTHON)
 	$(PYTHON) -m pytest -q tests
+
+# DATASHEET
+# The runs stay outside CI, two at a time on one thread each.
+DATASHEET := $(BUILD)/datasheet
+
+datasheet: all $(PYTHON)
+	signoff sim benches/datasheet.toml compliance supply --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out $(DATASHEET)/corners
+	signoff sim benches/datasheet.toml temperature calibrate --corner tt --samples 0 -j 2 --out $(DATASHEET)/tt
+	$(PYTHON) scripts/datasheet.py calibrate
+	$(PYTHON) scripts/datasheet.py curves
+
+datasheet-model: yield
+	$(PYTHON) scripts/datasheet.py model
 
 # SIGN-OFF
 # signoff exits 0 for PARTIAL too, so the verdict line is read as well.

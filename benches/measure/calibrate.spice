@@ -57,6 +57,23 @@ if t_reset > 0 & t_done > t_reset & t_edge > 0
       echo "idd_ua = $&idd_ua"
     end
 
+    * SUPPLY CURRENT BY PHASE
+    * Settling ends at the sixth clock edge after the reset release, where the sequencer hands
+    * branch 0 to the sense node. The phase after done is the steady window above.
+    let t_handover = t_edge + 5u
+    let idd_settle = -1
+    let idd_search = -1
+    meas tran idd_settle avg idd_own from=$&t_reset to=$&t_handover
+    meas tran idd_search avg idd_own from=$&t_handover to=$&t_done
+    if idd_settle > 0 & idd_search > 0 & idd_steady > 0
+      let idd_phase_ua = idd_settle * 1e6
+      echo "idd_settle_ua = $&idd_phase_ua"
+      let idd_phase_ua = idd_search * 1e6
+      echo "idd_search_ua = $&idd_phase_ua"
+      let idd_phase_ua = idd_steady * 1e6
+      echo "idd_done_ua = $&idd_phase_ua"
+    end
+
     * FINAL CODES
     * The codes are static after done, so they are read at the last time point. Every level
     * starts below any real one, so a missing code line prints no code.

@@ -12,6 +12,11 @@ foreach branch 0 1 2 3
   setplot const
   dc vout$branch 0.3 $&top 0.01
   let moves[$branch] = (vecmax(i(vout$branch)) - vecmin(i(vout$branch))) / i(vout$branch)[30] * 100
+  if $?write_curves
+    set wr_singlescale
+    set wr_vecnames
+    wrdata compliance_out$branch i(vout$branch)
+  end
 end
 if vecmin(moves) >= 0 & vecmin(codes) >= 0
   let compliance_pct = vecmax(moves)

@@ -1,0 +1,508 @@
+#!/usr/bin/env python3
+import csv
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy
+
+from waveform import read_ascii_raw
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "datasheet"
+DOC = ROOT / "doc"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+BRANCHES = range(4)
+CLOCK_PERIOD = 1e-6
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+NODES = ["v(done)", "v(rst_n)", "v(clk)", "v(iref)", "v(xdut.xcore.sense)", "v(xdut.xcore.vbp)", "v(xdut.deliver)",
+         "v(xdut.cal)", "i(vidd)"] + [f"i(vout{branch})" for branch in BRANCHES] \
+    + [f"v(code{branch}_{bit})" for branch in BRANCHES for bit in range(5)]
+
+
+# READERS
+
+def read_columns(path, names):
+    """Columns of a wrdata file written with one scale and vector names, checked against names."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != names:
+        raise ValueError(f"{path}: header {lines[:1]} is not {names}")
+    try:
+        rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path}: expected at least two rows of {len(names)} numbers")
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def read_figures(path):
+    figures = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise ValueError(f"{path}: figure {match[1]} reads {match[2]!r}") from None
+    return figures
+
+
+def read_draws(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["draw", "branch", "code", "error_pct"]:
+        raise ValueError(f"{path}: header {rows[:1]} is not draw,branch,code,error_pct")
+    draws = {}
+    for number, row in enumerate(rows[1:], start=2):
+        try:
+            draw, branch, code, error = int(row[0]), int(row[1]), float(row[2]), float(row[3])
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}: line {number} reads {row}") from None
+        if len(row) != 4 or branch not in BRANCHES or code != int(code) or not 0 <= code <= 31 \
+                or not math.isfinite(error) or branch in draws.setdefault(draw, {}):
+            raise ValueError(f"{path}: line {number} reads {row}")
+        draws[draw][branch] = (int(code), error)
+    if not draws or any(len(branches) != len(BRANCHES) for branches in draws.values()):
+        raise ValueError(f"{path}: every draw must hold the four branches once")
+    codes = numpy.array([[draws[draw][branch][0] for branch in BRANCHES] for draw in sorted(draws)])
+    errors = numpy.array([[draws[draw][branch][1] for branch in BRANCHES] for draw in sorted(draws)])
+    return codes, errors
+
+
+# MEASUREMENTS ON WAVEFORMS
+
+def crossing(time, signal, level, after=None):
+    """First time after 'after' at which the signal rises through level, interpolated."""
+    start = time[0] if after is None else after
+    above = signal >= level
+    rising = numpy.nonzero(~above[:-1] & above[1:] & (time[1:] > start))[0]
+    if not len(rising):
+        return None
+    index = rising[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return max(time[index] + fraction * (time[index + 1] - time[index]), start)
+
+
+def window_mean(time, signal, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is not inside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    points = numpy.concatenate(([start], time[inside], [stop]))
+    values = numpy.concatenate(([numpy.interp(start, time, signal)], signal[inside], [numpy.interp(stop, time, signal)]))
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(points)) / 2 / (stop - start))
+
+
+def settle_time(time, signal, start, final, band):
+    """Time from start until the signal stays within band (a fraction) of final for good."""
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.4g} s is not inside the run")
+    outside = (numpy.abs(signal - final) > band * abs(final)) & (time >= start)
+    if outside[-1]:
+        raise ValueError(f"the signal is not within {band:.2%} of {final:.4g} at the end of the run")
+    if not outside.any():
+        return 0.0
+    return float(time[numpy.nonzero(outside)[0][-1] + 1] - start)
+
+
+def final_codes(data, index=-1):
+    """The four codes from the code pins at one time point; a level between the rails fails."""
+    high = numpy.max(data["v(clk)"])
+    codes = []
+    for branch in BRANCHES:
+        code = 0
+        for bit in range(5):
+            level = data[f"v(code{branch}_{bit})"][index] / high
+            if 0.2 < level < 0.8:
+                raise ValueError(f"code{branch}_{bit} sits at {level:.0%} of the supply")
+            code += int(level >= 0.5) << bit
+        codes.append(code)
+    return codes
+
+
+def calibration(data):
+    """Edges, cycles, codes and the outputs of one calibrate run; done may never rise."""
+    time = data["time"]
+    half = numpy.max(data["v(clk)"]) / 2
+    reset = crossing(time, data["v(rst_n)"], half)
+    if reset is None:
+        raise ValueError("rst_n never rises")
+    edge = crossing(time, data["v(clk)"], half, after=reset)
+    if edge is None:
+        raise ValueError("no clock edge after rst_n rises")
+    done = crossing(time, data["v(done)"], half, after=reset)
+    handover = edge + 5 * CLOCK_PERIOD
+    result = {"reset": reset, "handover": handover, "done": done, "codes": final_codes(data)}
+    result["cycles"] = None if done is None else 1 + round((done - edge) / CLOCK_PERIOD)
+    stop = time[-1] if done is None else min(done + 20e-6, time[-1])
+    result["outputs"] = [window_mean(time, data[f"i(vout{branch})"], stop - 10e-6, stop) for branch in BRANCHES]
+    own = data["i(vidd)"] - sum(data[f"i(vout{branch})"] for branch in BRANCHES)
+    result["supply"] = window_mean(time, own, stop - 10e-6, stop)
+    search = (time >= handover) & (time <= (done if done is not None else stop))
+    sense = data["v(xdut.xcore.sense)"][search]
+    result["sense"] = (float(numpy.min(sense)), float(numpy.max(sense)))
+    return result
+
+
+def running_mean(time, signal, width):
+    """Mean over the width before each time point, valid from the start of the run plus width on."""
+    integral = numpy.concatenate(([0.0], numpy.cumsum((signal[1:] + signal[:-1]) / 2 * numpy.diff(time))))
+    return (integral - numpy.interp(time - width, time, integral)) / width
+
+
+def turn_on(data, done, width=100e-9):
+    """Worst output around done: its level in the cycle before done, its lowest value within 3 us
+    after done, and its settling to 1% and 0.5% of its final value."""
+    time = data["time"]
+    if done - 1e-6 < time[0] + width:
+        raise ValueError(f"done at {done:.4g} s leaves no cycle before it")
+    worst = {"overlap": math.inf, "lowest": math.inf, "settle_1pct": 0.0, "settle_05pct": 0.0}
+    for branch in BRANCHES:
+        current = data[f"i(vout{branch})"]
+        final = window_mean(time, current, done + 10e-6, done + 20e-6)
+        # The aggressor's edges reach the pins through their capacitance and carry no net charge,
+        # so each output is taken as its mean over the 100 ns before each point.
+        mean = running_mean(time, current, width)
+        after = (time >= done + width) & (time <= done + 3e-6)
+        worst["overlap"] = min(worst["overlap"], window_mean(time, current, done - 0.9e-6, done - 0.1e-6))
+        worst["lowest"] = min(worst["lowest"], float(numpy.min(mean[after])))
+        worst["settle_1pct"] = max(worst["settle_1pct"], settle_time(time, mean, done, final, 0.01))
+        worst["settle_05pct"] = max(worst["settle_05pct"], settle_time(time, mean, done, final, 0.005))
+    return worst
+
+
+def temperature_moves(temperature, currents, trim_temperature):
+    """Largest move of each output from its value at the trim temperature, in percent."""
+    match = numpy.nonzero(numpy.abs(temperature - trim_temperature) < 0.01)[0]
+    if len(match) != 1:
+        raise ValueError(f"the sweep has no single point at {trim_temperature} C")
+    trimmed = currents[:, match[0]]
+    if numpy.any(trimmed <= 0):
+        raise ValueError("an output delivers nothing at the trim temperature")
+    return list(numpy.max(numpy.abs(currents - trimmed[:, None]), axis=1) / trimmed * 100)
+
+
+def model_summary(codes, errors, limit=2.5):
+    worst = numpy.max(numpy.abs(errors), axis=1)
+    return {"draws": len(codes), "code_min": int(codes.min()), "code_max": int(codes.max()),
+            "yield_pct": float(numpy.mean(worst <= limit) * 100), "worst_pct": float(worst.max())}
+
+
+# CALIBRATE RUNS AT TT
+
+def calibrate_folder():
+    return RUNS / "tt" / "spec" / "calibrate" / "tt"
+
+
+def start_rerun(name, without_iref):
+    """Rerun the calibrate deck that signoff prepared, with more nodes saved and iref at zero if asked."""
+    folder = calibrate_folder()
+    deck = (folder / "run.sp").read_text()
+    deck, saves = re.subn(r"(?m)^save .*$", "save " + " ".join(NODES), deck, count=1)
+    deck, runs = re.subn(r"(?m)^(tran .*)$", rf"\1\nset filetype=ascii\nwrite {name}.raw", deck, count=1)
+    if without_iref:
+        # The source is set to zero, not removed, so its 100 Mohm and 5 pF stay on the pin.
+        deck, sources = re.subn(r"(?m)^iref 0 iref 10u$", "iref 0 iref 0", deck)
+        if sources != 1:
+            raise ValueError(f"{folder / 'run.sp'}: no single 10 uA iref source")
+    if saves != 1 or runs != 1:
+        raise ValueError(f"{folder / 'run.sp'}: no calibrate run to repeat")
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.raw").unlink(missing_ok=True)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parent.parent.parent / "spice"))
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+
+
+def rerun_calibrate():
+    runs = {name: start_rerun(name, name == "no_iref") for name in ("typical", "no_iref")}
+    failed = [name for name, process in runs.items() if process.wait() != 0]
+    for name in runs:
+        log = (calibrate_folder() / f"{name}.log").read_text()
+        if name in failed or re.search(r"(?im)^error\b", log) or not (calibrate_folder() / f"{name}.raw").exists():
+            raise ValueError(f"the {name} rerun failed, see {calibrate_folder() / name}.log")
+        print(f"{name}: " + ", ".join(f"{key}={value:g}" for key, value in read_figures(calibrate_folder() / f"{name}.log").items()))
+
+
+def load_run(name):
+    return read_ascii_raw(calibrate_folder() / f"{name}.raw")
+
+
+def describe(name, run):
+    print(f"{name}: rst_n at {run['reset'] * 1e6:.3f} us, done "
+          + ("never rises" if run["done"] is None else f"at {run['done'] * 1e6:.3f} us (cycle {run['cycles']})")
+          + f", codes {run['codes']}, outputs " + ", ".join(f"{value * 1e6:.4g}" for value in run["outputs"])
+          + f" uA and supply {run['supply'] * 1e6:.4g} uA over the last 10 us, sense from {run['sense'][0]:.3f} to {run['sense'][1]:.3f} V between the handover and done")
+
+
+# PLOTS
+
+def save(figure, name, folder=DOC):
+    figure.tight_layout()
+    path = pathlib.Path(folder) / f"{name}.png"
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    size = path.stat().st_size // 1024
+    if size > 150:
+        raise ValueError(f"{path} is {size} kB")
+    print(f"wrote {path} ({size} kB)")
+
+
+def plot_compliance():
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        folder = RUNS / "corners" / "spec" / "compliance" / corner
+        for branch in BRANCHES:
+            curve = read_columns(folder / f"compliance_out{branch}", ["v-sweep", f"i(vout{branch})"])
+            axis.plot(curve["v-sweep"], curve[f"i(vout{branch})"] * 1e6, color=f"C{CORNERS.index(corner)}",
+                      linewidth=0.8, label=corner if branch == 0 else None)
+    axis.set_xlabel("output voltage (V)")
+    axis.set_ylabel("output current (uA)")
+    axis.set_title("Outputs after trim, array and sink extracted")
+    axis.legend()
+    axis.grid(True, linewidth=0.3)
+    save(figure, "datasheet_compliance")
+
+
+def plot_supply():
+    names = ["frequency"] + [f"abs(i(vout{branch}))" for branch in BRANCHES]
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        curve = read_columns(RUNS / "corners" / "spec" / "supply" / corner / "supply_out", names)
+        for branch in BRANCHES:
+            axis.semilogx(curve["frequency"], curve[names[branch + 1]] * 1e6, color=f"C{CORNERS.index(corner)}",
+                          linewidth=0.8, label=corner if branch == 0 else None)
+    axis.axhline(2.0, color="black", linewidth=0.6, linestyle="--", label="limit")
+    axis.set_xlabel("frequency on vdd (Hz)")
+    axis.set_ylabel("output change (uA/V)")
+    axis.set_ylim(0, 2.2)
+    axis.set_title("Supply rejection at code 15, array and sink extracted")
+    axis.legend()
+    axis.grid(True, which="both", linewidth=0.3)
+    save(figure, "datasheet_supply")
+
+
+def plot_temperature(trim_temperature=27.0):
+    names = ["temp-sweep"] + [f"i(vout{branch})" for branch in BRANCHES]
+    curve = read_columns(RUNS / "tt" / "spec" / "temperature" / "tt" / "temperature_out", names)
+    currents = numpy.array([curve[name] for name in names[1:]])
+    moves = temperature_moves(curve["temp-sweep"], currents, trim_temperature)
+    print("temperature at tt: largest move from the 27 C trim " + ", ".join(f"{move:.3f}" for move in moves) + " %")
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for branch in BRANCHES:
+        axis.plot(curve["temp-sweep"], currents[branch] * 1e6, linewidth=0.8, label=f"out{branch}")
+    axis.axvline(trim_temperature, color="black", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("output current (uA)")
+    axis.set_title("Outputs trimmed at 27 C, tt, array and sink extracted")
+    axis.legend()
+    axis.grid(True, linewidth=0.3)
+    save(figure, "datasheet_temperature")
+
+
+def plot_turn_on(data, run):
+    time = data["time"]
+    done = run["done"]
+    worst = turn_on(data, done)
+    print(f"turn-on at tt: outputs at {worst['overlap'] * 1e6:.3f} uA in the cycle before done, lowest "
+          f"{worst['lowest'] * 1e6:.3f} uA after done, within 1% at {worst['settle_1pct'] * 1e6:.3f} us "
+          f"and within 0.5% at {worst['settle_05pct'] * 1e6:.3f} us after done")
+    shown = (time >= done - 1.3e-6) & (time <= done + 3e-6)
+    figure, (logic, outputs) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, height_ratios=[1, 2])
+    zoom = (time[shown] - done) * 1e6
+    for offset, node in enumerate(["v(xdut.deliver)", "v(xdut.cal)", "v(done)"]):
+        logic.plot(zoom, data[node][shown] + 2.2 * offset, linewidth=0.8, label=node[2:-1].replace("xdut.", ""))
+    logic.set_ylabel("V (offset)")
+    logic.legend(loc="upper left", ncol=3, fontsize=8)
+    for branch in BRANCHES:
+        outputs.plot(zoom, data[f"i(vout{branch})"][shown] * 1e6, linewidth=0.8, label=f"out{branch}")
+    outputs.set_xlabel("time from done rising (us)")
+    outputs.set_ylabel("output current (uA)")
+    outputs.legend(loc="lower right", ncol=4, fontsize=8)
+    outputs.grid(True, linewidth=0.3)
+    figure.suptitle("Outputs at done, calibrate at tt, array and sink extracted")
+    save(figure, "datasheet_turn_on")
+
+
+def plot_no_iref(data):
+    time = data["time"] * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(6, 6), sharex=True)
+    axes[0].plot(time, data["v(xdut.xcore.sense)"], linewidth=0.6, label="sense")
+    axes[0].plot(time, data["v(iref)"], linewidth=0.6, label="iref pin")
+    axes[0].plot(time, data["v(xdut.xcore.vbp)"], linewidth=0.6, label="vbp")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="center right", fontsize=8)
+    axes[1].plot(time, data["v(rst_n)"], linewidth=0.6, label="rst_n")
+    axes[1].plot(time, data["v(done)"], linewidth=0.6, label="done")
+    axes[1].set_ylabel("V")
+    axes[1].legend(loc="center right", fontsize=8)
+    for branch in BRANCHES:
+        mean = running_mean(data["time"], data[f"i(vout{branch})"], 100e-9)
+        axes[2].plot(time[time > 3], mean[time > 3] * 1e9, linewidth=0.6, label=f"out{branch}")
+    axes[2].set_ylabel("output, 100 ns mean (nA)")
+    axes[2].set_xlabel("time (us)")
+    axes[2].legend(loc="lower left", ncol=4, fontsize=8)
+    figure.suptitle("Calibrate at tt with iref at zero, array and sink extracted")
+    save(figure, "datasheet_no_iref")
+
+
+def plot_model():
+    found = {}
+    for path in sorted(ROOT.glob("build/yield/*/spec/model/*/draws.csv")):
+        corner = path.parent.name
+        if path.parts[-5] == corner:
+            found[corner] = read_draws(path)
+    if not found:
+        raise ValueError("no build/yield/CORNER/spec/model/CORNER/draws.csv: the model's draws are made by make yield")
+    plot_draws(found, DOC)
+
+
+def plot_draws(found, folder):
+    order = sorted(found, key=lambda corner: (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner))
+    reach = max(3.0, max(float(numpy.max(numpy.abs(errors))) for _, errors in found.values()))
+    figure, (codes_axis, errors_axis) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for corner in order:
+        codes, errors = found[corner]
+        summary = model_summary(codes, errors)
+        print(f"model {corner}: {summary['draws']} draws, codes {summary['code_min']} to {summary['code_max']}, "
+              f"{summary['yield_pct']:.2f}% of draws within 2.5% on every branch, worst {summary['worst_pct']:.3f}%")
+        codes_axis.hist(codes.ravel(), bins=numpy.arange(-0.5, 32), histtype="step", label=corner)
+        errors_axis.hist(errors.ravel(), bins=numpy.linspace(-reach, reach, 61), histtype="step", label=corner)
+    codes_axis.set_xlabel("final code")
+    codes_axis.set_ylabel("branches")
+    codes_axis.legend(fontsize=8)
+    for limit in (-2.5, 2.5):
+        errors_axis.axvline(limit, color="black", linewidth=0.6, linestyle="--")
+    errors_axis.set_xlabel("error from 20 uA after trim (%)")
+    errors_axis.set_ylabel("branches")
+    errors_axis.legend(fontsize=8)
+    figure.suptitle("Model, the four branches of every draw")
+    save(figure, "datasheet_model", folder)
+
+
+# CHARACTERISTICS TABLE
+COMMAND_BENCHES = {"logic": "RTL in Icarus", "flow": "routed sequencer, OpenROAD"}
+
+
+def limit_text(spec):
+    parts = [f"at least {spec['min']:g}"] if "min" in spec else []
+    parts += [f"at most {spec['max']:g}"] if "max" in spec else []
+    return " and ".join(parts) or "none"
+
+
+def netlist_of(folder):
+    """What a sign-off run simulated for one bench, from the cells of its run folders."""
+    kinds = set()
+    for cells in pathlib.Path(folder).glob("*/cells.spice"):
+        text = cells.read_text()
+        drawn = [cell for cell in ("tismira_array", "tismira_refsink") if f"* {cell}, extracted by Magic" in text]
+        kinds.add("array and sink extracted" if len(drawn) == 2 else "schematic" if not drawn else f"{drawn[0]} extracted")
+    if len(kinds) != 1:
+        raise ValueError(f"{folder}: run folders show {sorted(kinds) or 'no netlist'}")
+    return kinds.pop()
+
+
+def netlist_label(run, bench):
+    """The netlist column of a bench; the logic and flow benches run no SPICE."""
+    if bench in COMMAND_BENCHES:
+        return COMMAND_BENCHES[bench]
+    netlist = netlist_of(run / bench)
+    return f"model against the transistors, {netlist}" if bench == "model" else netlist
+
+
+def read_values(path):
+    """Figures of a sign-off run by row, each with the corner or sample that made it."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ValueError(f"{path}: header {reader.fieldnames}")
+        for number, row in enumerate(reader, start=2):
+            try:
+                value = float(row["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}: line {number} reads {row}") from None
+            if not math.isfinite(value) or not row["where"]:
+                raise ValueError(f"{path}: line {number} reads {row}")
+            values.setdefault(row["row"], []).append((row["where"], value))
+    return values
+
+
+def table_rows(specs, values, netlist):
+    """One row a specification row: minimum, typical and maximum, where typical is tt or the samples' mean."""
+    rows = []
+    for spec in specs:
+        found = values.get(spec["name"])
+        if not found:
+            rows.append([spec["name"], spec.get("unit", ""), limit_text(spec), "to be filled", "", "", "", ""])
+            continue
+        numbers = [value for _, value in found]
+        places = dict(found)
+        if len(places) != len(found):
+            raise ValueError(f"row {spec['name']}: a corner or sample appears twice")
+        if all(re.fullmatch(r"tt sample \d+", where) for where in places):
+            typical, over = f"{numpy.mean(numbers):.4g} (mean)", f"{len(found)} samples at tt"
+        elif set(places) <= set(CORNERS):
+            typical = f"{places['tt']:.4g}" if "tt" in places else ""
+            over = "the four corners" if len(places) == len(CORNERS) else ", ".join(places)
+        else:
+            raise ValueError(f"row {spec['name']}: corners and samples {sorted(places)}")
+        rows.append([spec["name"], spec.get("unit", ""), limit_text(spec), f"{min(numbers):.4g}", typical,
+                     f"{max(numbers):.4g}", over, netlist(spec["figure"].split(".")[0])])
+    return rows
+
+
+def characteristics():
+    specs = []
+    for name in ("signoff/tismira.limits.toml", "signoff/tismira.toml"):
+        specs += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    run = ROOT / "build" / "signoff" / "tismira" / "spec"
+    rows = table_rows(specs, read_values(run / "values.csv"), lambda bench: netlist_label(run, bench))
+    # The sign-off files the logic and flow figures under tt, though no corner bears on them.
+    for row in rows:
+        if row[7] in COMMAND_BENCHES.values():
+            row[6] = "one run"
+    print("| Row | Unit | Limit | Minimum | Typical | Maximum | Over | Netlist |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        print("| " + " | ".join(row) + " |")
+
+
+# MAIN
+
+def main(command):
+    if command == "calibrate":
+        rerun_calibrate()
+        for name in ("typical", "no_iref"):
+            describe(name, calibration(load_run(name)))
+    elif command == "curves":
+        plot_compliance()
+        plot_supply()
+        plot_temperature()
+        typical = load_run("typical")
+        plot_turn_on(typical, calibration(typical))
+        plot_no_iref(load_run("no_iref"))
+    elif command == "model":
+        plot_model()
+    elif command == "table":
+        characteristics()
+    else:
+        raise ValueError("usage: datasheet.py calibrate | curves | model | table")
+
+
+if __name__ == "__main__":
+    try:
+        main(*sys.argv[1:2] or [""])
+    except (ValueError, OSError, KeyError) as error:
+        sys.exit(f"datasheet: {error}")

@@ -1,0 +1,262 @@
+# Tismira datasheet
+
+Tismira is a self-calibrating bias current distributor in SKY130 with 1.8 V devices. It takes one
+10 uA reference current and sources four 20 uA currents to the analog blocks of a processor or
+accelerator die. A wide-swing cascode bias generator sets every mirror just beyond the edge of
+saturation. At power-up a sequencer compares each output in turn with a 1:2 copy of the
+reference and sets its own 5-bit trim code by successive approximation, so that each output lands
+within 2.5% of 20 uA while the shared supply carries digital switching noise. The outputs stay
+within 1% from 0.3 V to vdd - 0.5 V.
+
+Every figure below names the run that made it, and says whether it comes from the schematic,
+from the extracted layout or from the model. In every transistor run quoted here the output array
+and the reference sink are their extracted layouts (capacitance only), and the bias generator,
+bypass, steering gates, comparator and the kit's logic cells are schematics. No figure here comes
+from the model, except in the section of that name and the row model_agreement.
+
+## Block diagram
+
+```
+ iref ──► refsink ──vbn──► biasgen ──vbp,vbpc──► array ──► out0..out3 (switched output cascodes)
+          (1:2 sink)◄─vbnc─┘   │                  │ ▲
+              │          bypass (MIM to vdd)      │ │trim[19:0], deliver
+              │                                   ▼ │
+              │                        d0..d3 ──► steer ──► park (dummy load)
+              └────────── sense ◄──────────────────┘
+                            │
+                        comparator ──cmp──► sequencer ──► done, code0..code3
+                            ▲ az                  │
+                            └─────────────────────┘   clk, rst_n, en
+```
+
+## Pins
+
+| Pin | Kind | Function | Levels |
+|---|---|---|---|
+| vdd, vss | supply | shared with the die's logic | vdd from 1.62 to 1.98 V |
+| iref | analog in | reference current into the pin | 10 uA from a source of 100 Mohm and 5 pF, pin at 0.70 V at tt |
+| clk | digital in | sequencer clock | 0 to vdd, 1 MHz, through 1 kohm with 5 ns edges in the benches |
+| rst_n | digital in | reset, active low, calibration starts when it rises | 0 to vdd |
+| en | digital in | low powers the analog down, shunts iref to vss and holds the logic in reset | 0 to vdd |
+| out0 to out3 | analog out | 20 uA sourced each | loads from 0.3 V to vdd - 0.5 V |
+| done | digital out | high once the four codes are stored and the outputs deliver | 0 to vdd, kit buffer |
+| code0 to code3 | digital out | the stored 5-bit trim codes (code0_0 to code3_4) | 0 to vdd, kit buffers |
+
+The iref pin voltage is the mean over the last 10 us of the calibrate run at tt described under
+"Outputs at done".
+
+## Calibration sequence
+
+The sequencer counts clock cycles from the rising edge of rst_n. The times are those of the
+calibrate run at tt, in which rst_n rises at 2.2 us.
+
+| Cycles | Action | Time at tt |
+|---|---|---|
+| 0 to 5 | every branch parked at code 16 while the bias lines settle | 2.2 to 7.5 us |
+| 6 | handover of branch 0, its gate to sense closes while its gate to park is still closed | 7.5 us |
+| 7 to 16 | five decisions from bit 4 to bit 0, two clocks each (trial bit and autozero, then evaluate). A bit is cleared when the branch reads above the sink. | 8.5 to 18.5 us |
+| 17 to 49 | branches 1 to 3 alike, eleven cycles each | 18.5 to 51.5 us |
+| 50 | output cascodes close and the half-LSB legs turn on | 51.5 us |
+| 51 | done rises, calibration cascodes open, comparator and sink switch off | 52.5 us |
+
+A second rst_n pulse restarts the search from code 16.
+
+The sequencer passes a self-checking testbench of 17 cases in Icarus (`benches/logic/`), with a
+seeded behavioural model of the branches, the comparator stuck high and low and two runs without
+a reference, and a reset test that finds no unknown or floating output after reset. Through
+OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/run.sh`, 110 s in the sign-off run) it routes
+with no violation in a 100 x 100 um die, and with a 5% derate its worst setup slack is 795.8 ns
+at the slow Liberty (ss, -40 C, 1.60 V) and its worst hold slack 0.184 ns at the fast Liberty
+(ff, -40 C, 1.95 V), for a 1 MHz clock.
+
+## Electrical characteristics
+
+The table gives each row of the specification and the project's own rows from a sign-off run
+of `signoff/tismira.toml` on this design (`signoff run`, 12 min 27 s on 8 cores, SIGNOFF PASS,
+figures in `build/signoff/tismira/spec/values.csv`). Typical is the tt figure, or the mean of the
+12 fixed-seed mismatch samples at tt for the mismatch rows. Each entry in the netlist column was
+read from the cells of the bench's run folders in that run. The `values.csv` file itself marks
+every transistor figure "schematic", because part of each netlist is still schematic, and so
+does not tell the extracted blocks apart. The logic and flow rows are single runs that the
+sign-off files under tt. The table is printed by `build/venv/bin/python scripts/datasheet.py
+table`.
+
+| Row | Unit | Limit | Minimum | Typical | Maximum | Over | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_typical | % | at most 2.5 | 0.4253 | 0.4253 | 0.4253 | tt | array and sink extracted |
+| accuracy | % | at most 2.5 | 0.363 | 0.4253 | 0.5085 | the four corners | array and sink extracted |
+| accuracy_mismatch | % | at most 2.5 | 0.2081 | 0.4997 (mean) | 0.8622 | 12 samples at tt | array and sink extracted |
+| trim_low | code | at least 1 | 14 | 14 | 15 | the four corners | array and sink extracted |
+| trim_high | code | at most 30 | 14 | 14 | 15 | the four corners | array and sink extracted |
+| trim_low_mismatch | code | at least 1 | 10 | 14.17 (mean) | 17 | 12 samples at tt | array and sink extracted |
+| trim_high_mismatch | code | at most 30 | 12 | 16 (mean) | 20 | 12 samples at tt | array and sink extracted |
+| compliance | % | at most 1 | 0.3423 | 0.5223 | 0.6114 | the four corners | array and sink extracted |
+| supply_rejection | uA/V | at most 2 | 0.7386 | 0.8701 | 1.273 | the four corners | array and sink extracted |
+| timing | cycles | at most 60 | 51 | 51 | 51 | the four corners | array and sink extracted |
+| supply_current | uA | at most 100 | 59.86 | 59.86 | 59.86 | tt | array and sink extracted |
+| startup | us | at most 5 | 3.07 | 3.537 | 4.048 | the four corners | array and sink extracted |
+| stability | deg | at least 60 | 88.42 | 89.12 | 94.38 | the four corners | array and sink extracted |
+| model_agreement | code | at most 1 | 0 | 0 | 0 | the four corners | model against the transistors, array and sink extracted |
+| logic_bench |  | at most 0 | 0 | 0 | 0 | one run | RTL in Icarus |
+| logic_reset |  | at most 0 | 0 | 0 | 0 | one run | RTL in Icarus |
+| flow_setup | ns | at least 0 | 795.8 | 795.8 | 795.8 | one run | routed sequencer, OpenROAD |
+| flow_hold | ns | at least 0 | 0.1841 | 0.1841 | 0.1841 | one run | routed sequencer, OpenROAD |
+| flow_route |  | at most 0 | 0 | 0 | 0 | one run | routed sequencer, OpenROAD |
+| accuracy_1pct | % | at most 1 | 0.363 | 0.4253 | 0.5085 | the four corners | array and sink extracted |
+| noise | nA | at most 20 | 8.315 | 8.57 | 8.874 | the four corners | array and sink extracted |
+| spread_before_trim | % | none | 1.32 | 1.449 | 1.501 | the four corners | array and sink extracted |
+| spread_before_trim_mismatch | % | none | 1.256 | 2.547 (mean) | 6.213 | 12 samples at tt | array and sink extracted |
+| startup_pin_voltage | V | at least 0 | 0.3682 | 0.7368 | 1.128 | the four corners | array and sink extracted |
+| drift | % | at most 1 | 0.00853 | 0.04278 | 0.1327 | the four corners | array and sink extracted |
+| sense_in_rails | V | at least -0.05 | -0.01268 | -0.009049 | -0.009049 | the four corners | array and sink extracted |
+
+## Curves
+
+The runs behind the curves are made by `make datasheet`, outside CI, with the benches listed in
+`benches/datasheet.toml`. That configuration holds the sign-off's library, drawn cells, SPICE
+options and limits, and sets `write_curves`, so that the compliance and supply measurements also
+write their sweeps into their run folders. Each curve prints the same figures as the sign-off run
+at the same corner.
+
+### Output current against output voltage
+
+![Output current against output voltage](datasheet_compliance.png)
+
+Each output is trimmed by a DC trim search and then swept from 0.3 V to vdd - 0.5 V. The largest
+move is 0.61% at ff_hot (0.52% at tt, 0.49% at ss_cold, 0.34% at ss_hot), with codes 14 at tt,
+ss_hot and ff_hot and 15 at ss_cold. At 0.6 V the outputs give 19.91 uA at tt and 20.10 uA at
+ss_cold. Made by the compliance bench of `build/datasheet/corners` at the four corners.
+
+### Supply rejection against frequency
+
+![Supply rejection against frequency](datasheet_supply.png)
+
+With every code at 15, each output changes by 0.42 to 0.76 uA per volt of vdd at low frequency.
+The change peaks near 0.9 MHz (0.7 MHz at ss_hot), at 1.27 uA/V at ss_cold, the worst corner,
+against the limit of 2 uA/V. At
+10 MHz it is 0.66 to 1.02 uA/V. Made by the supply bench of `build/datasheet/corners`.
+
+### Output current against temperature
+
+![Output current against temperature](datasheet_temperature.png)
+
+The outputs are trimmed at 27 C by a DC trim search at tt (code 14) and then swept from -20 to
+100 C with the codes held. They give 19.906 uA at -20 C, 19.915 uA at 27 C and 19.913 uA at
+100 C, so the largest move from the trimmed value is 0.043%. Made by the temperature bench of
+`build/datasheet/tt` (`benches/temperature.sp`).
+
+### Calibration waveform
+
+![Calibrate run at ss_cold](calibrate_ss_cold.png)
+
+The whole circuit at ss_cold, from the run `signoff sim signoff/tismira.toml calibrate --corner
+ss_cold --samples 0 --out build/run/cal_ss_cold`, plotted by `scripts/waveform.py`. The sense node
+leaves the trip point at each evaluate cycle, up when the branch is above the sink and down when
+it is below, and the autozero cycle brings it back. Done rises at cycle 51, and the outputs settle
+at 20.10 uA with code 15.
+
+### Outputs at done
+
+![Outputs at done](datasheet_turn_on.png)
+
+In cycle 50 the output cascodes close while the calibration cascodes still conduct, so each
+branch is shared between its pin and the park load, and every output gives 10.06 uA. When done
+rises, cal falls and the outputs step to 20 uA. They sag to 18.09 uA (9.2% low) about 0.3 us
+later, as the sink switches off and kicks vbnc (an open item of the sign-off), are within 1% of their final value 1.09 us
+after done and within 0.5% after 1.21 us. Each figure is taken on the output current averaged
+over the 100 ns before each point, because the aggressor's edges reach the pins through their
+capacitance as spikes that carry no net charge. After that the 50 mV supply steps of the
+aggressor still move the outputs by up to 0.2%. A block that needs its bias within 1% should
+therefore wait about 2 us (two clock cycles) after done. Made by the rerun of the calibrate deck
+of `build/datasheet/tt` with more nodes saved (`scripts/datasheet.py calibrate`).
+
+### Model
+
+![Model codes and accuracy](datasheet_model.png)
+
+These figures come from the model, not from a transistor run. The model bench draws 10,000
+seeded sets of threshold mismatch at each corner and writes the final code and the error of each
+branch, and `make datasheet-model` plots them. The draws here are those of one `make yield` run
+(`build/yield/CORNER`, one `signoff sim signoff/tismira.toml model` run a corner), whose record
+is `doc/yield.rst`. The model's parameters come from block runs of the bias generator, the
+extracted array and sink, and the comparator at each corner.
+
+| Corner | Codes | Draws within 2.5% on every branch | Worst error |
+|---|---|---|---|
+| tt | 7 to 22 | 100.00% | 1.16% |
+| ss_cold | 7 to 23 | 100.00% | 1.22% |
+| ss_hot | 8 to 21 | 100.00% | 1.13% |
+| ff_hot | 8 to 22 | 100.00% | 1.03% |
+
+Every code stays well inside 1 to 30, and the worst branch over 40,000 is 1.22% from 20 uA. The
+same runs print code_error = 0 at each corner: the model's final codes (14 at tt, ss_hot and
+ff_hot, 15 at ss_cold) equal those of a DC trim search on the transistors. Three sigma of the 15
+to 16 step, where bit 4 replaces bits 3 to 0, is 0.38 LSB at tt and 0.41 LSB at ss_cold in the
+model, against the array's budget of 0.4 LSB.
+
+### Drawn core
+
+![Output array](tismira_array.png)
+
+![Reference sink](tismira_refsink.png)
+
+The output array (71.2 x 85.9 um) places the four branches' main mirror fingers and trim units in
+common centroid with dummies, and the reference sink (100.4 x 33.9 um) places its diode and 1:2
+sink in two palindromic rows inside a guard ring. The pictures are made from the GDS by
+`scripts/layout_png.py`.
+
+## Supply current by phase
+
+The supply current is the mean vdd current less what the four output pins deliver at each
+instant. The settle phase runs from the rising edge of rst_n to the handover of branch 0 at the
+sixth clock edge, the search from there to done, and the phase after done over the 20 us that
+follow it.
+
+| Phase | Mean supply current at tt |
+|---|---|
+| settle (2.2 to 7.5 us) | 85.97 uA |
+| search (7.5 to 52.5 us) | 100.64 uA |
+| after done (52.5 to 72.5 us) | 20.63 uA |
+| calibration and after done, weighted equally (row supply_current) | 59.86 uA |
+
+During the search the branches flow into the park load and the comparator is on, so they count as
+the IP's own draw. After done the comparator and the sink are off. Made by the calibrate bench of `build/datasheet/tt`, which prints these figures as
+`idd_settle_ua`, `idd_search_ua` and `idd_done_ua`.
+
+## Behaviour without iref
+
+We ran the calibrate deck of `build/datasheet/tt` once more with the iref source set to zero and
+its 100 Mohm and 5 pF left on the pin (`scripts/datasheet.py calibrate`, whole circuit at tt).
+
+![Calibrate run without iref](datasheet_no_iref.png)
+
+- The sequence ends as usual. Done rises at 52.5 us, at cycle 51, exactly as with the reference.
+- Every code ends at 0. Each of the twenty decisions cleared its bit, as when a branch reads above
+  the sink.
+- The iref pin stays at -0.5 mV and vbp sits at vdd (1.80 V). The PMOS mirrors and the
+  comparator's load, which vbp biases, are therefore off, and so is the sink, which copies the
+  current at the iref pin.
+- The outputs deliver nothing. Their mean over the last 10 us is between -9 and -6 pA, and the
+  aggressor's coupling moves their 100 ns mean by less than 8 nA either way.
+- The sense node is held at vss until the handover and then creeps up by leakage to 0.03, 0.07,
+  0.10 and 0.12 V at the end of the four branches' searches, far below the comparator's trip point.
+  It never leaves the rails (lowest -5 mV).
+- The supply current less the outputs is below 0.05 uA in every phase (-0.02 uA settling,
+  0.03 uA searching and 0.01 uA after done, the aggressor included).
+
+A part without its reference therefore raises done with every code at 0 and delivers no current.
+Code 0 is outside the trim range of a working part (1 to 30), so a system that reads the codes can
+tell this case apart.
+
+## Runs and times
+
+| Run | Command | Time |
+|---|---|---|
+| curves at the four corners | `signoff sim benches/datasheet.toml compliance supply --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/datasheet/corners` | about 4 min |
+| temperature and calibrate at tt | `signoff sim benches/datasheet.toml temperature calibrate --corner tt --samples 0 -j 2 --out build/datasheet/tt` | 2 min 10 s |
+| calibrate reruns, with and without iref | `build/venv/bin/python scripts/datasheet.py calibrate` | 2 min (both at once) |
+| plots | `build/venv/bin/python scripts/datasheet.py curves` | 3 s |
+| model plots, from the draws of `make yield` | `build/venv/bin/python scripts/datasheet.py model` (`make datasheet-model`) | 2 s |
+
+`make datasheet` runs the first four in 8 min 17 s on a machine of 8 cores shared with other work, one
+thread a run and at most two runs at once.
