@@ -55,15 +55,19 @@ list (figures in the failure notes).
      - Legs built from unit devices of about 10 um2, with bit k worth 2^k units, and their
        steps in the accuracy budget.
      - Rows accuracy_mismatch and the trim rows over 12 samples (in CI now). The model's
-       yield over 10,000 draws waits for the model.
+       yield over 10,000 draws at each corner, with every leg built from its own units, is
+       100% (``make yield``, recorded in doc/yield.rst). The model puts three sigma of the 15
+       to 16 step at 0.33 to 0.41 LSB, over the array's 0.4 LSB at ss_cold (pending list).
    * - R5
      - A model bench that reran the whole circuit at four corners, faults on long rows and
        a 105 us calibrate run gave 35 to 45 minutes of CI on 8 cores.
      - Serious
      - The model is compared with a DC trim search inside its own command, faults aim at
        the short benches, and a calibrate run stays within 5 minutes on one thread.
-     - CI's printed time and the bench times in the sign-off log (now). The model bench
-       and the faults wait for later steps.
+     - CI's printed time and the bench times in the sign-off log. The model bench runs a DC
+       trim search in its own command, about 15 s a corner, and the model-moving fault aims at
+       it. The sign-off run of the whole specification, with the model bench, the logic bench,
+       the flow and three faults, took 12 min 27 s on 8 cores.
    * - R6
      - At 1.62 V an nfet_01v8 switch is off above about 0.6 V and a pfet_01v8 conducts only
        above 1.0 V, and a short nfet_01v8 autozero switch of about 0.5 Mohm gave about 30
@@ -77,15 +81,17 @@ list (figures in the failure notes).
        can be anything.
      - Minor
      - The datasheet states the behaviour, and the sequence still ends with done.
-     - The logic bench with the comparator stuck high and stuck low, and one run without
-       iref outside CI. Both wait for the logic bench.
+     - The logic bench with the comparator stuck high and stuck low and two cases without a
+       reference (row logic_bench, in CI now). One calibrate run at tt without iref, outside
+       CI, in the datasheet: done rises at cycle 51 with every code at 0 and no output
+       current.
    * - R8
      - done rose on the edge that wrote the last code bit, so a block latching the codes on
        done could take the trial bit.
      - Minor
      - Output cascodes and half-LSB legs at cycle 50, done at cycle 51.
-     - The logic bench, which checks that the codes are stable when done rises. It waits
-       for the logic bench.
+     - The logic bench, which checks that the codes are stable from deliver on and when done
+       rises (row logic_bench, in CI now).
    * - R9
      - An equal steady-state window needed about 105 us of simulation, and trrandom's
        ideal steps break the rule of real edges.
@@ -130,7 +136,8 @@ list (figures in the failure notes).
        mirror and nine W=2 L=5 trim units, about half a branch. The vbpc and vbnc replicas
        are built from the same two parts, and the main mirror is four such fingers.
      - Drift bench at every corner (project row drift, at most 1%), on the extracted array
-       and sink, in CI now. The drift curve waits for the datasheet.
+       and sink, in CI now. The curve of output current against temperature after a trim at
+       27 C is in the datasheet (0.043% at tt, outside CI).
    * - D2
      - Each bias line counted as settled within 1% of its own voltage, which at tt is a 9.5%
        branch-current error, and the last case started only after a 1 ms ramp, when the lines

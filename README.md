@@ -27,12 +27,14 @@ The figures below were made on this circuit by the sign-off runs that `make chec
 `signoff run signoff/tismira.toml` judges each row of the specification at the four corners of
 `signoff/tismira.limits.toml` and the mismatch rows over 12 fixed-seed samples at tt, and
 `signoff run signoff/tismira_array.toml` and `signoff run signoff/tismira_refsink.toml` judge the
-two drawn blocks alone. In every bench of the first run the output array and the reference sink
-are their extracted layouts (capacitance only, from `layout/tismira_core.py`), and the bias
-generator, bypass, steering gates, comparator and the kit's logic cells are schematics, with
-junction areas and estimated wire and plate capacitances. No figure comes from the model, which
-is not built yet. The first run's verdict is SIGNOFF OPEN, because the rows of the model, the
-logic bench and the flow have no bench yet; the two drawn blocks' runs end SIGNOFF PASS.
+two drawn blocks alone. In every transistor bench of the first run the output array and the
+reference sink are their extracted layouts (capacitance only, from `layout/tismira_core.py`), and
+the bias generator, bypass, steering gates, comparator and the kit's logic cells are schematics,
+with junction areas and estimated wire and plate capacitances. The sign-off prints these rows as
+met "on the schematic", because part of each netlist is still schematic; the cells of each run
+folder show the two extracted blocks. model_agreement compares the model with a DC trim search on
+the same netlist, the logic rows come from Icarus and the flow rows from OpenROAD. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), has the figures by corner and the main curves.
 
 | Row | Limit | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
@@ -49,9 +51,12 @@ logic bench and the flow have no bench yet; the two drawn blocks' runs end SIGNO
 | supply_current | at most 100 uA | 59.9 uA | tt | array and sink extracted | tismira |
 | startup | at most 5 us | 4.05 us | ss_hot | array and sink extracted | tismira |
 | stability | at least 60 deg | 88.4 deg | ss_hot | array and sink extracted | tismira |
-| model_agreement | at most 1 code | not built | | | |
-| logic_bench, logic_reset | no failure, no unknown | not built | | | |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | | |
+| model_agreement | at most 1 code | 0 codes | every corner | model against the transistors, array and sink extracted | tismira |
+| logic_bench | no failure | 0 failures | 17 cases | RTL in Icarus | tismira |
+| logic_reset | no unknown output | 0 unknown bits | after reset | RTL in Icarus | tismira |
+| flow_setup | at least 0 ns | 795.8 ns | slow Liberty (ss, -40 C, 1.60 V) | routed, 5% derate | tismira |
+| flow_hold | at least 0 ns | 0.184 ns | fast Liberty (ff, -40 C, 1.95 V) | routed, 5% derate | tismira |
+| flow_route | no violation | 0 | | routed | tismira |
 | accuracy_1pct (stretch) | at most 1 % | 0.51 % | ff_hot | array and sink extracted | tismira |
 | noise (stretch, from .noise) | below 20 nA | 8.87 nA | ff_hot | array and sink extracted | tismira |
 | spread_before_trim (reported) | none | 1.32 to 1.50 % | the four corners | array and sink extracted | tismira |
@@ -71,10 +76,11 @@ Each bench also ran once at the crossings of the ranges (fast devices at 100 C a
 devices at -20 C and 1.98 V, typical devices with the passives high and low), outside CI; every
 row was met there, and `doc/corners.rst` has the table and the commands.
 
-One calibrate run with the extracted blocks took 132 s at tt and 122 s at ss_cold on one thread,
+One calibrate run with the extracted blocks took 161 s at tt and 154 s at ss_cold on one thread,
 within the sign-off run above on this machine with 8 cores (times from the run folders), and
 131 s at ss_cold alone (`signoff sim signoff/tismira.toml calibrate --corner ss_cold --samples 0`,
-2 min 11 s). The sign-off run of `signoff/tismira.toml` took 11 min 24 s. The rows that are not
+2 min 11 s). The sign-off run of `signoff/tismira.toml` took 12 min 27 s, with the model bench, the logic
+bench, the flow and the three faults of its own, and ended SIGNOFF PASS. The rows that are not
 met, and the parts of the specification that are not built yet, are listed in `signoff/pending`,
 which CI prints.
 
@@ -91,6 +97,51 @@ handovers show as the steps of sel and park at 18.5, 29.5 and 40.5 us, done rise
 
 `doc/calibrate_tt.png` is the same plot at tt from the first whole circuit, before the repairs
 and the layout (schematic only).
+
+## Model, logic and flow
+
+The model (`model/tismira.py`) builds each branch from its main mirror, code times the trim unit
+and the half-LSB leg, draws the threshold mismatch of every matched device from Avt over root
+area, runs the successive-approximation search against the sink with the comparator's offset,
+and moves the result from the trip point to 0.6 V through the output resistance. Its bench takes
+every parameter from block runs at the corner, on the same netlist as the sign-off, and then runs
+a DC trim search on the transistor core. The Avt figures (5.79 mV um for pfet_01v8 and 3.39 mV um
+for nfet_01v8) are printed by `make mismatch` from the kit's mismatch models at tt. `make yield`
+runs the model bench at each corner and writes `doc/yield.rst`:
+
+| Corner | Model codes | Transistor codes | Yield over 10,000 draws | Worst draw | 15 to 16 step, 3 sigma |
+|---|---|---|---|---|---|
+| tt | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.161 % | 0.380 LSB |
+| ss_cold | 15 15 15 15 | 15 15 15 15 | 100.00 % | 1.218 % | 0.411 LSB |
+| ss_hot | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.132 % | 0.329 LSB |
+| ff_hot | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.033 % | 0.335 LSB |
+
+The yield, the worst draw and the step come from the model alone. The step at ss_cold misses
+the array's budget of 0.4 LSB and stands in the pending list.
+
+The sequencer's testbench (`benches/logic/tismira_cal_tb.sv`) runs 17 cases around a seeded
+behavioural model of the branches, in which the comparator's answer is unknown unless exactly
+one branch is on sense with the autozero open. It checks the final codes against an ideal
+search, done at cycle 51, the codes stable from deliver on, every branch connected to sense or
+park before deliver, a second reset pulse, en low mid-search, the comparator stuck high and low,
+and two runs without a reference. The reset test starts with every input unknown and counts the
+outputs that are unknown or floating after reset. `flow/run.sh` takes the sequencer through
+OpenROAD-flow-scripts on sky130_fd_sc_hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty, a 5% derate and a 1 MHz clock. The kit has no Liberty at 1.98 V, so the fast
+corner stops 30 mV short of the highest supply. In the sign-off run the flow took
+110 s and routed with no DRC violation, unrouted net or antenna violation. The setup slack is
+795.8 ns at the slow corner and 798.8 ns at the fast one, and the hold slack 0.823 ns and
+0.184 ns (per corner from `signoff sim signoff/tismira.toml flow`, which gives the same worst
+figures).
+
+The planted faults of `signoff/tismira.toml` and their catches:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bypass_vbpc_to_vss | the vbpc bypass capacitor's plate on vss instead of vdd | supply_rejection |
+| trim_row_wrong_bit | a trim row drawn and written with bit 3 where bit 4 belongs, so bit 4 has 12 units and bit 3 has 12; LVS matches and calibration still lands near 20 uA, at codes 4 higher | model_agreement |
+| cal_decision_sign | the sequencer clears a bit when the branch is below the sink | logic_bench |
+| sink_cascode_via_missing (tismira_refsink) | a missing via on the sink's cascode | LVS of the drawn sink |
 
 ## Layout
 
@@ -120,9 +171,15 @@ make check         # builds everything, runs the project's tests and the sign-of
 `make calibrate` prints the four output currents (`branchN_ua`), the final codes (`codeN`), the
 cycle of done (`cycles`), the worst error and the supply current.
 
+Longer runs stay outside CI and are make targets: `make yield` (the model at the four corners,
+into `doc/yield.rst`, about a minute), `make mismatch` (the Avt figures), `make datasheet` and
+`make datasheet-model` (the datasheet's curves, about 8 minutes), `make logic` and `make flow`
+(the sequencer's testbenches and flow alone).
+
 The project needs these tools, which the machine image provides: ngspice 45 with its d_cosim code
 model and the Icarus Verilog library (ivlng), Icarus Verilog 13, Python 3 with venv, KLayout with
-its Python module (`$PYTHON_EXE`, else `python3`), Magic and Netgen, and `signoff`, the project's
+its Python module (`$PYTHON_EXE`, else `python3`), Magic and Netgen, OpenROAD-flow-scripts in
+`$FLOW_HOME` with OpenROAD and Yosys (its slang front end built in), and `signoff`, the project's
 sign-off command, which `make check` needs. The SKY130 PDK is read from `$PDK_ROOT`. `make check`
 installs the Python packages in `requirements.txt` into `build/venv`.
 
@@ -138,9 +195,11 @@ the design is incomplete.
 |---|---|
 | cells/ | one SPICE subcircuit a block; tismira_analog (the analog core) and tismira (core, sequencer and kit buffers) are the levels above |
 | rtl/ | the calibration sequencer in SystemVerilog, and the wrapper that gives d_cosim one input and one output vector |
-| benches/ | ngspice testbenches; each measurement is in benches/measure/ |
+| benches/ | ngspice testbenches, each measurement in benches/measure/; the model's block runs (benches/model/), the sequencer's testbench and reset test (benches/logic/), and the configuration of the datasheet's runs outside CI (benches/datasheet.toml) |
+| model/ | the Python model, its sign-off bench, the Avt measurement and the yield record |
+| flow/ | the OpenROAD flow script of the sequencer, its constraints and its report reader |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements on signals with known answers (cases in tests/cases/), and the planted faults' patches (tests/faults/) |
+| tests/ | tests of the measurements, the model and the report readers on inputs with known answers (cases in tests/cases/), and the planted faults' patches (tests/faults/) |
 | layout/ | the layout script of the output array and the reference sink |
-| doc/ | design review table, failure notes, the corners at the crossings, plots and layout pictures |
-| scripts/ | the waveform plot of a calibrate run, the layout pictures and the crossing runs |
+| doc/ | the datasheet, the model's yield record, design review table, failure notes, the corners at the crossings, plots and layout pictures |
+| scripts/ | the waveform plot of a calibrate run, the datasheet's curves and table, the layout pictures and the crossing runs |
