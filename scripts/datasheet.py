@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 import csv
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -14,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy
 
+import waveform
 from waveform import read_ascii_raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -205,24 +204,16 @@ def calibrate_folder():
     return RUNS / "tt" / "spec" / "calibrate" / "tt"
 
 
+def zero_iref(deck):
+    """The reference source at zero, not removed, so that its 100 Mohm and 5 pF stay on the pin."""
+    deck, sources = re.subn(r"(?m)^iref 0 iref 10u$", "iref 0 iref 0", deck)
+    if sources != 1:
+        raise ValueError(f"{calibrate_folder() / 'run.sp'}: no single 10 uA iref source")
+    return deck
+
+
 def start_rerun(name, without_iref):
-    """Rerun the calibrate deck that signoff prepared, with more nodes saved and iref at zero if asked."""
-    folder = calibrate_folder()
-    deck = (folder / "run.sp").read_text()
-    deck, saves = re.subn(r"(?m)^save .*$", "save " + " ".join(NODES), deck, count=1)
-    deck, runs = re.subn(r"(?m)^(tran .*)$", rf"\1\nset filetype=ascii\nwrite {name}.raw", deck, count=1)
-    if without_iref:
-        # The source is set to zero, not removed, so its 100 Mohm and 5 pF stay on the pin.
-        deck, sources = re.subn(r"(?m)^iref 0 iref 10u$", "iref 0 iref 0", deck)
-        if sources != 1:
-            raise ValueError(f"{folder / 'run.sp'}: no single 10 uA iref source")
-    if saves != 1 or runs != 1:
-        raise ValueError(f"{folder / 'run.sp'}: no calibrate run to repeat")
-    (folder / f"{name}.sp").write_text(deck)
-    (folder / f"{name}.raw").unlink(missing_ok=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parent.parent.parent / "spice"))
-    with open(folder / f"{name}.log", "w") as log:
-        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    return waveform.start_rerun(calibrate_folder(), name, NODES, zero_iref if without_iref else None)
 
 
 def rerun_calibrate():
@@ -405,8 +396,7 @@ def netlist_of(folder):
     """What a sign-off run simulated for one bench, from the cells of its run folders."""
     kinds = set()
     for cells in pathlib.Path(folder).glob("*/cells.spice"):
-        text = cells.read_text()
-        drawn = [cell for cell in ("tismira_array", "tismira_refsink") if f"* {cell}, extracted by Magic" in text]
+        drawn = waveform.extracted_blocks(cells.read_text())
         kinds.add("array and sink extracted" if len(drawn) == 2 else "schematic" if not drawn else f"{drawn[0]} extracted")
     if len(kinds) != 1:
         raise ValueError(f"{folder}: run folders show {sorted(kinds) or 'no netlist'}")

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Plot one calibrate run: the sense node, the steering, done and the four outputs.
-
-Reruns the deck that 'signoff sim' left for a corner, with the inner nodes saved, and writes
-doc/calibrate_CORNER.png. Usage: waveform.py [CORNER [RUN_FOLDER]], where RUN_FOLDER is the --out
-folder of that 'signoff sim' run (default build/signoff/tismira.sim.calibrate).
-"""
+import os
 import pathlib
 import re
 import subprocess
@@ -35,18 +30,42 @@ def read_ascii_raw(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def start_rerun(folder, name, nodes, change=None):
+    """Start the calibrate deck that signoff left in folder again, with nodes written to NAME.raw.
+
+    The run reads the .spiceinit of that signoff run, so that ngspice behaves as it did there.
+    """
+    deck = (folder / "run.sp").read_text()
+    deck, saves = re.subn(r"(?m)^save .*$", "save " + " ".join(nodes), deck, count=1)
+    deck, runs = re.subn(r"(?m)^(tran .*)$", rf"\1\nset filetype=ascii\nwrite {name}.raw", deck, count=1)
+    if saves != 1 or runs != 1:
+        raise ValueError(f"{folder / 'run.sp'}: no calibrate run to repeat")
+    if change:
+        deck = change(deck)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.raw").unlink(missing_ok=True)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parent.parent.parent / "spice"))
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
+
+
+def extracted_blocks(cells):
+    """The drawn blocks that a run's cells.spice holds as Magic's extraction."""
+    return [cell for cell in ("tismira_array", "tismira_refsink") if f"* {cell}, extracted by Magic" in cells]
+
+
+# Usage: waveform.py [CORNER [RUN_FOLDER]], where RUN_FOLDER is the --out folder of a
+# 'signoff sim signoff/tismira.toml calibrate' run; the plot goes to doc/calibrate_CORNER.png.
 def main(corner="tt", run_folder="build/signoff/tismira.sim.calibrate"):
     folder = ROOT / run_folder / "spec" / "calibrate" / corner
-    deck = (folder / "run.sp").read_text()
-    if "\ntran " not in deck:
-        sys.exit(f"no calibrate run in {folder}: run 'signoff sim signoff/tismira.toml calibrate --corner {corner} --samples 0' first")
-    deck = re.sub(r"(?m)^save .*$", "save " + " ".join(NODES), deck, count=1)
-    deck = re.sub(r"(?m)^(tran .*)$", r"\1\nset filetype=ascii\nwrite waveform.raw", deck, count=1)
-    (folder / "waveform.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "waveform.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        process = start_rerun(folder, "waveform", NODES)
+    except (OSError, ValueError) as error:
+        sys.exit(f"{error}: run 'signoff sim signoff/tismira.toml calibrate --corner {corner} --samples 0' first")
     raw = folder / "waveform.raw"
-    if result.returncode or not raw.exists():
-        sys.exit(result.stdout[-2000:] + result.stderr[-2000:])
+    if process.wait() or not raw.exists():
+        sys.exit((folder / "waveform.log").read_text()[-4000:])
     data = read_ascii_raw(raw)
     time = data["time"] * 1e6
 
@@ -69,8 +88,7 @@ def main(corner="tt", run_folder="build/signoff/tismira.sim.calibrate"):
     axes[3].set_ylabel("uA")
     axes[3].set_xlabel("time (us)")
     axes[3].legend(loc="upper left", ncol=4)
-    cells = (folder / "cells.spice").read_text() if (folder / "cells.spice").exists() else deck
-    drawn = [cell for cell in ("tismira_array", "tismira_refsink") if f"* {cell}, extracted by Magic" in cells]
+    drawn = extracted_blocks((folder / "cells.spice").read_text())
     netlist = f"{' and '.join(drawn)} extracted, the rest schematic" if drawn else "schematic"
     figure.suptitle(f"Calibrate bench, whole circuit on transistors, {netlist}, corner {corner}")
     figure.tight_layout()
