@@ -6,8 +6,6 @@ import pytest
 
 from conftest import ROOT, Run
 
-FAULT = ROOT / "tests" / "faults" / "cal_decision_sign.patch"
-
 
 @pytest.fixture
 def copy(tmp_path):
@@ -38,8 +36,8 @@ def test_sequencer_passes(copy):
     assert run.figures == {"failures": 0, "unknowns": 0}
 
 
-def test_planted_fault_fails_the_bench(copy):
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
+def test_short_settle_fails_the_bench(copy):
+    edit(copy / "rtl" / "tismira_cal.sv", "SETTLE_LAST = 3'd5;", "SETTLE_LAST = 3'd4;")
     run = run_benches(copy)
     assert run.returncode == 0
     assert run.figures["failures"] > 0
