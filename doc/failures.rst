@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what went wrong on the way to the first whole circuit, in the repairs after its
-review and in drawing the core, with its cause and the fix.
+review, in drawing the core and in the model, with its cause and the fix.
 
 Bias generator
 --------------
@@ -108,6 +108,17 @@ Drawn core
   from an impossible value.
 - **DRC gaps.** The first array layout missed a via's enclosure on met1 and had two columns that
   overlapped. Both were mended in the script.
+
+Model
+-----
+
+- **Trim step above its budget at ss_cold.** Three sigma of the 15 to 16 step is 0.411 LSB at
+  ss_cold in the model bench (``make yield``, 10,000 draws, gm/Id from block runs with the array
+  and sink extracted), against the array's 0.4 LSB, and 0.329 to 0.380 LSB at the other corners.
+  The W=2 L=5 unit runs at a gm/Id of 13.3 /V at ss_cold against 12.3 /V at tt (from the same
+  block runs), so its threshold spread of 1.83 mV moves more current. It is not fixed and stands
+  in the pending list. By area alone, units of about 11 um2 (L=5.5) would bring it near
+  0.39 LSB, which moves the array, its drawing and the vbp diode alike.
 
 Stack margins
 -------------
