@@ -14,7 +14,7 @@ module tismira_cal (
     output logic        done
 );
 
-    typedef enum logic [1:0] {SETTLE, SEARCH, DELIVER, FINISHED} phase_t;
+    typedef enum logic [2:0] {SETTLE, SEARCH, DELIVER, RELEASE, RECOVER, FINISHED} phase_t;
 
     localparam logic [2:0] SETTLE_LAST = 3'd5;    // cycles 0 to 5 let the bias lines settle
     localparam logic [3:0] SLOT_LAST   = 4'd10;   // handover, then five trial/evaluate pairs
@@ -52,8 +52,12 @@ module tismira_cal (
                     phase_next = DELIVER;
                 end
             DELIVER:
+                phase_next = RELEASE;
+            RELEASE:
+                phase_next = RECOVER;
+            RECOVER:
                 phase_next = FINISHED;
-            FINISHED: ;
+            default: ;
         endcase
     end
 
@@ -96,7 +100,8 @@ module tismira_cal (
     // CONTROLS
     // Registered from the next state so that no decode glitch reaches an analog switch. The branch
     // under test keeps its park gate closed through the handover, and the branch before it keeps
-    // its sense gate closed until its park gate has closed.
+    // its sense gate closed until its park gate has closed. done waits two cycles after cal falls,
+    // because switching the sink off kicks every output for about a microsecond.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             sel     <= 4'b0000;
@@ -107,8 +112,8 @@ module tismira_cal (
             done    <= 1'b0;
         end else begin
             az      <= !((phase_next == SEARCH) && (slot_next != 4'd0) && !slot_next[0]);
-            cal     <= (phase_next != FINISHED);
-            deliver <= (phase_next == DELIVER) || (phase_next == FINISHED);
+            cal     <= (phase_next == SETTLE) || (phase_next == SEARCH) || (phase_next == DELIVER);
+            deliver <= (phase_next != SETTLE) && (phase_next != SEARCH);
             done    <= (phase_next == FINISHED);
 
             for (int i = 0; i < 4; i++) begin

@@ -44,6 +44,24 @@ def test_short_settle_fails_the_bench(copy):
     assert run.figures["unknowns"] == 0
 
 
+def test_done_on_the_edge_that_drops_cal_fails_the_bench(copy):
+    edit(copy / "rtl" / "tismira_cal.sv", "done    <= (phase_next == FINISHED);",
+         "done    <= (phase_next == RELEASE) || (phase_next == RECOVER) || (phase_next == FINISHED);")
+    run = run_benches(copy)
+    assert run.returncode == 0
+    assert "done at cycle 51" in run.output
+    assert run.figures["failures"] > 0
+
+
+def test_cal_held_until_done_fails_the_bench(copy):
+    edit(copy / "rtl" / "tismira_cal.sv", "cal     <= (phase_next == SETTLE) || (phase_next == SEARCH) || (phase_next == DELIVER);",
+         "cal     <= (phase_next != FINISHED);")
+    run = run_benches(copy)
+    assert run.returncode == 0
+    assert "sequence schedule" in run.output
+    assert run.figures["failures"] > 0
+
+
 def test_missing_reset_of_one_code_gives_five_unknowns(copy):
     edit(copy / "rtl" / "tismira_cal.sv", "trim <= {4{5'b10000}};", "trim[19:5] <= {3{5'b10000}};")
     run = run_benches(copy)

@@ -8,7 +8,7 @@ module tismira_cal_tb;
     localparam real ANSWER_DELAY = 200.0;   // comparator answer after the last switch
     localparam real SETTLED      = 0.001;   // past every update of one time step
 
-    localparam int DONE_CYCLE  = 51;
+    localparam int DONE_CYCLE  = 53;
     localparam int DONE_LIMIT  = 60;
     localparam int CYCLE_LIMIT = 80;
 
@@ -147,7 +147,7 @@ module tismira_cal_tb;
     function automatic string check_name(check_t check);
         case (check)
             CODES:          return "final codes";
-            DONE_AT:        return "done at cycle 51";
+            DONE_AT:        return "done at cycle 53";
             DONE_WITHIN:    return "done within 60 cycles";
             STABLE:         return "codes stable from deliver on";
             CONNECTED:      return "every branch connected";
@@ -309,10 +309,16 @@ module tismira_cal_tb;
                 || cal !== 1'b1 || deliver !== 1'b0 || done !== 1'b0)
                 fail(SCHEDULE, seen);
         end else if (n == 50) begin
-            if (az !== 1'b1 || cal !== 1'b1 || deliver !== 1'b1 || done !== 1'b0)
+            if ((sel & 4'b0111) !== 4'b0000 || park !== 4'b1111 || az !== 1'b1 || cal !== 1'b1 || deliver !== 1'b1
+                || done !== 1'b0)
+                fail(SCHEDULE, seen);
+        end else if (n <= 52) begin
+            if (sel !== 4'b0000 || park !== 4'b1111 || az !== 1'b1 || cal !== 1'b0 || deliver !== 1'b1
+                || done !== 1'b0)
                 fail(SCHEDULE, seen);
         end else begin
-            if (cal !== 1'b0 || deliver !== 1'b1 || done !== 1'b1)
+            if (sel !== 4'b0000 || park !== 4'b1111 || az !== 1'b1 || cal !== 1'b0 || deliver !== 1'b1
+                || done !== 1'b1)
                 fail(SCHEDULE, seen);
         end
     endtask
