@@ -1,42 +1,48 @@
 import pytest
 
-SUPPLY = "iidd 0 supply pwl(0 500u 2.1u 500u 2.11u 130u 52.5125u 130u 52.5135u 120u)"
+SUPPLY = "iidd 0 supply pwl(0 500u 2.1u 500u 2.11u 130u 54.5115u 130u 54.5125u 120u)"
+DIP0 = "55.0125u 20.1u 55.1125u 19.497u 55.4125u 19.497u 55.5125u 20.1u"
+DIP3 = "57.5125u 19.9u 57.6125u 19.502u 57.9125u 19.502u 58.0125u 19.9u"
 SENSE = "vsense xdut.xcore.sense 0 pwl(0 0.5 1u -0.12 2u 0.6 20u 1.05 21u 0.6 30u -0.03 31u 0.65)"
 
 
 def test_known_answer(ngspice, case):
     run = ngspice(case("calibrate_known.sp"))
     assert not run.errors
-    assert run.figures["cycles"] == 51
+    assert run.figures["cycles"] == 53
     assert run.figures["error_pct"] == pytest.approx(2.0, abs=0.01)
     assert run.figures["idd_ua"] == pytest.approx(84.95, abs=0.05)
+    assert run.figures["idd_cal_ua"] == pytest.approx(130, abs=0.05)
+    assert run.figures["done_settled_pct"] == pytest.approx(3.0, abs=0.001)
+    assert run.figures["out_low_ua"] == pytest.approx(19.497, abs=0.001)
     assert run.figures["code_min"] == 9
     assert run.figures["code_max"] == 29
     assert run.figures["sense_min_v"] == pytest.approx(-0.12, abs=0.001)
 
 
 def test_worst_low_branch_first(ngspice, case):
-    text = case("calibrate_known.sp").replace("52.5135u 20.1u", "52.5135u 19.5u")
+    text = case("calibrate_known.sp").replace(DIP0 + ")", "55.5125u 19.5u)")
     run = ngspice(text)
     assert run.figures["error_pct"] == pytest.approx(2.5, abs=0.01)
 
 
 def test_worst_high_branch_last(ngspice, case):
-    text = case("calibrate_known.sp").replace("52.5135u 19.9u", "52.5135u 20.7u")
+    text = case("calibrate_known.sp").replace(DIP3 + ")", "58.0125u 20.7u)")
     run = ngspice(text)
     assert run.figures["error_pct"] == pytest.approx(3.5, abs=0.01)
 
 
 def test_late_done_counts_cycles(ngspice, case):
-    text = case("calibrate_known.sp").replace("52.51u 0 52.515u 1.8", "45.51u 0 45.515u 1.8")
+    text = case("calibrate_known.sp").replace("54.51u 0 54.515u 1.8", "45.51u 0 45.515u 1.8")
     run = ngspice(text)
     assert run.figures["cycles"] == 44
 
 
 def test_done_missing_gives_no_figures(ngspice, case):
-    text = case("calibrate_known.sp").replace("pwl(0 0 52.51u 0 52.515u 1.8)", "0")
+    text = case("calibrate_known.sp").replace("pwl(0 0 54.51u 0 54.515u 1.8)", "0")
     run = ngspice(text)
-    for name in ("cycles", "error_pct", "idd_ua", "code_min", "code_max"):
+    for name in ("cycles", "error_pct", "idd_ua", "idd_cal_ua", "done_settled_pct", "out_low_ua", "code_min",
+                 "code_max"):
         assert name not in run.figures
 
 
@@ -44,6 +50,8 @@ def test_missing_output_current_fails(ngspice, case):
     text = case("calibrate_known.sp").replace("vout3 out3 0 0\n", "rout3 out3 0 1k\n")
     run = ngspice(text)
     assert run.errors or ("error_pct" not in run.figures and "idd_ua" not in run.figures)
+    assert "done_settled_pct" not in run.figures
+    assert "out_low_ua" not in run.figures
 
 
 def test_missing_code_gives_no_codes(ngspice, case):
@@ -54,22 +62,23 @@ def test_missing_code_gives_no_codes(ngspice, case):
 
 
 def test_output_delivered_during_calibration_is_taken_out(ngspice, case):
-    # 10 uA for 20 us of the 50.31 us calibration: (130 - 10 * 20 / 50.31 + 39.9) / 2
+    # 10 uA for 20 us of the 52.31 us calibration: (130 - 10 * 20 / 52.31 + 39.9) / 2
     text = case("calibrate_known.sp").replace(
-        "ibranch0 0 out0 pwl(0 0 52.5125u 0 52.5135u 20.1u)",
-        "ibranch0 0 out0 pwl(0 0 12.2u 0 12.201u 10u 32.2u 10u 32.201u 0 52.5125u 0 52.5135u 20.1u)")
+        "ibranch0 0 out0 pwl(0 0 54.5115u 0 54.5125u 20.1u",
+        "ibranch0 0 out0 pwl(0 0 12.2u 0 12.201u 10u 32.2u 10u 32.201u 0 54.5115u 0 54.5125u 20.1u")
     run = ngspice(text)
-    assert run.figures["idd_ua"] == pytest.approx(82.963, abs=0.05)
+    assert run.figures["idd_ua"] == pytest.approx(83.038, abs=0.05)
+    assert run.figures["idd_cal_ua"] == pytest.approx(126.177, abs=0.05)
 
 
 def test_steady_state_weighs_half(ngspice, case):
-    text = case("calibrate_known.sp").replace(SUPPLY, SUPPLY.replace("52.5135u 120u", "52.5135u 140u"))
+    text = case("calibrate_known.sp").replace(SUPPLY, SUPPLY.replace("54.5125u 120u", "54.5125u 140u"))
     run = ngspice(text)
     assert run.figures["idd_ua"] == pytest.approx(94.95, abs=0.05)
 
 
 def test_calibration_weighs_half(ngspice, case):
-    text = case("calibrate_known.sp").replace(SUPPLY, SUPPLY.replace("2.11u 130u 52.5125u 130u", "2.11u 150u 52.5125u 150u"))
+    text = case("calibrate_known.sp").replace(SUPPLY, SUPPLY.replace("2.11u 130u 54.5115u 130u", "2.11u 150u 54.5115u 150u"))
     run = ngspice(text)
     assert run.figures["idd_ua"] == pytest.approx(94.95, abs=0.05)
 
@@ -90,3 +99,67 @@ def test_missing_sense_gives_no_figure(ngspice, case):
     text = case("calibrate_known.sp").replace(SENSE + "\n", "")
     run = ngspice(text)
     assert "sense_min_v" not in run.figures
+
+
+# OUTPUTS AFTER DONE
+
+
+def test_deeper_dip_last(ngspice, case):
+    # 2% on output 0 and 3% on output 3
+    text = case("calibrate_known.sp").replace(DIP0, DIP0.replace("19.497u", "19.698u"))
+    text = text.replace(DIP3, DIP3.replace("19.502u", "19.303u"))
+    run = ngspice(text)
+    assert run.figures["done_settled_pct"] == pytest.approx(3.0, abs=0.001)
+    assert run.figures["out_low_ua"] == pytest.approx(19.303, abs=0.001)
+
+
+def test_overshoot_counts_as_a_deviation(ngspice, case):
+    # 4% above output 1's final value over the same three windows as the dip of output 0
+    text = case("calibrate_known.sp").replace(
+        "ibranch1 0 out1 pwl(0 0 54.5115u 0 54.5125u 19.7u)",
+        "ibranch1 0 out1 pwl(0 0 54.5115u 0 54.5125u 19.7u 55.0125u 19.7u 55.1125u 20.488u 55.4125u 20.488u "
+        "55.5125u 19.7u)")
+    run = ngspice(text)
+    assert run.figures["done_settled_pct"] == pytest.approx(4.0, abs=0.001)
+    assert run.figures["out_low_ua"] == pytest.approx(19.497, abs=0.001)
+
+
+def test_dip_before_done_is_not_counted(ngspice, case):
+    # Output 2 at half its final value until 1 ns before done rises
+    text = case("calibrate_known.sp").replace(
+        "ibranch2 0 out2 pwl(0 0 54.5115u 0 54.5125u 20.4u)",
+        "ibranch2 0 out2 pwl(0 0 50u 0 50.001u 10.2u 54.5115u 10.2u 54.5125u 20.4u)")
+    run = ngspice(text)
+    assert run.figures["done_settled_pct"] == pytest.approx(3.0, abs=0.001)
+    assert run.figures["out_low_ua"] == pytest.approx(19.497, abs=0.001)
+
+
+SPIKE = "56.0125u 19.7u 56.04u 19.7u 56.041u {high}u 56.042u 19.7u 56.043u {low}u 56.044u 19.7u"
+
+
+def with_spike(text, high, low):
+    """Output 1 with a spike of 1 ns up, then one of 1 ns down, inside one window."""
+    return text.replace("ibranch1 0 out1 pwl(0 0 54.5115u 0 54.5125u 19.7u)",
+                        "ibranch1 0 out1 pwl(0 0 54.5115u 0 54.5125u 19.7u "
+                        + SPIKE.format(high=high, low=low) + ")")
+
+
+def test_spike_pair_without_charge_is_not_counted(ngspice, case):
+    run = ngspice(with_spike(case("calibrate_known.sp"), 219.7, -180.3))
+    assert run.figures["done_settled_pct"] == pytest.approx(3.0, abs=0.001)
+    assert run.figures["out_low_ua"] == pytest.approx(19.497, abs=0.001)
+
+
+def test_spike_with_charge_counts(ngspice, case):
+    # 200 uA over a 2 ns triangle adds 2 uA to its window: 2 / 19.7 = 10.15%
+    run = ngspice(with_spike(case("calibrate_known.sp"), 219.7, 19.7))
+    assert run.figures["done_settled_pct"] == pytest.approx(200 / 19.7, abs=0.001)
+
+
+def test_late_dip_counts(ngspice, case):
+    # 0.796 uA on output 3 at 15 us after done, inside the window of its final value, which it
+    # lowers by 0.796 * 0.4 / 10 uA: (19.9 - 0.03184 - 19.104) / (19.9 - 0.03184) = 3.846%
+    late = "69.5125u 19.9u 69.6125u 19.104u 69.9125u 19.104u 70.0125u 19.9u"
+    run = ngspice(case("calibrate_known.sp").replace(DIP3, late))
+    assert run.figures["done_settled_pct"] == pytest.approx(3.846, abs=0.001)
+    assert run.figures["out_low_ua"] == pytest.approx(19.104, abs=0.001)

@@ -65,6 +65,10 @@ if t_reset > 0 & t_done > t_reset & t_edge > 0
     let idd_search = -1
     meas tran idd_settle avg idd_own from=$&t_reset to=$&t_handover
     meas tran idd_search avg idd_own from=$&t_handover to=$&t_done
+    if idd_cal > 0
+      let idd_phase_ua = idd_cal * 1e6
+      echo "idd_cal_ua = $&idd_phase_ua"
+    end
     if idd_settle > 0 & idd_search > 0 & idd_steady > 0
       let idd_phase_ua = idd_settle * 1e6
       echo "idd_settle_ua = $&idd_phase_ua"
@@ -72,6 +76,58 @@ if t_reset > 0 & t_done > t_reset & t_edge > 0
       echo "idd_search_ua = $&idd_phase_ua"
       let idd_phase_ua = idd_steady * 1e6
       echo "idd_done_ua = $&idd_phase_ua"
+    end
+
+    * OUTPUTS AFTER DONE
+    * Each output is averaged over consecutive 100 ns windows from done rising, because the
+    * aggressor's edges reach the pins as spikes that carry no net charge. A window's mean is the
+    * change of the output's charge across it, interpolated linearly at the window's edges, in a
+    * plot of its own whose scale is those edges.
+    let window = 100n
+    let window_count = 200
+    let charge0 = integ(i(vout0))
+    let charge1 = integ(i(vout1))
+    let charge2 = integ(i(vout2))
+    let charge3 = integ(i(vout3))
+    let deviations = vector(4) * 0 - 1
+    let lows = vector(4) * 0 + 1e9
+    set tranplot = $curplot
+    set polydegree = 1
+    setplot new
+    set windowplot = $curplot
+    let window_edges = vector({$tranplot}.window_count + 1) * {$tranplot}.window + {$tranplot}.t_done
+    setscale window_edges
+    let last_edge = length(window_edges) - 1
+    let edge_charge = interpolate({$tranplot}.charge0)
+    let means = (edge_charge[1,last_edge] - edge_charge[0,last_edge - 1]) / {$tranplot}.window
+    let deviation0 = vecmax(abs(means - {$tranplot}.i0)) / {$tranplot}.i0 * 100
+    let low0 = vecmin(means)
+    let edge_charge = interpolate({$tranplot}.charge1)
+    let means = (edge_charge[1,last_edge] - edge_charge[0,last_edge - 1]) / {$tranplot}.window
+    let deviation1 = vecmax(abs(means - {$tranplot}.i1)) / {$tranplot}.i1 * 100
+    let low1 = vecmin(means)
+    let edge_charge = interpolate({$tranplot}.charge2)
+    let means = (edge_charge[1,last_edge] - edge_charge[0,last_edge - 1]) / {$tranplot}.window
+    let deviation2 = vecmax(abs(means - {$tranplot}.i2)) / {$tranplot}.i2 * 100
+    let low2 = vecmin(means)
+    let edge_charge = interpolate({$tranplot}.charge3)
+    let means = (edge_charge[1,last_edge] - edge_charge[0,last_edge - 1]) / {$tranplot}.window
+    let deviation3 = vecmax(abs(means - {$tranplot}.i3)) / {$tranplot}.i3 * 100
+    let low3 = vecmin(means)
+    setplot $tranplot
+    let deviations[0] = {$windowplot}.deviation0
+    let deviations[1] = {$windowplot}.deviation1
+    let deviations[2] = {$windowplot}.deviation2
+    let deviations[3] = {$windowplot}.deviation3
+    let lows[0] = {$windowplot}.low0
+    let lows[1] = {$windowplot}.low1
+    let lows[2] = {$windowplot}.low2
+    let lows[3] = {$windowplot}.low3
+    if vecmin(deviations) >= 0 & vecmax(lows) < 1e9
+      let done_settled_pct = vecmax(deviations)
+      echo "done_settled_pct = $&done_settled_pct"
+      let out_low_ua = vecmin(lows) * 1e6
+      echo "out_low_ua = $&out_low_ua"
     end
 
     * FINAL CODES
