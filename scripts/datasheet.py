@@ -21,6 +21,7 @@ DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 BRANCHES = range(4)
 CLOCK_PERIOD = 1e-6
+RELEASE_CYCLES = 2    # cal falls this many cycles before done rises
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 NODES = ["v(done)", "v(rst_n)", "v(clk)", "v(iref)", "v(xdut.xcore.sense)", "v(xdut.xcore.vbp)", "v(xdut.deliver)",
          "v(xdut.cal)", "i(vidd)"] + [f"i(vout{branch})" for branch in BRANCHES] \
@@ -161,11 +162,13 @@ def running_mean(time, signal, width):
 
 
 def turn_on(data, done, width=100e-9):
-    """Worst output around done: its level in the cycle before done, its lowest value within 3 us
-    after done, and its settling to 1% and 0.5% of its final value."""
+    """Worst output at the end of calibration: its level in the cycle before cal falls, its lowest
+    value within 3 us after cal falls, and its settling to 1% and 0.5% of its final value from
+    cal falling."""
     time = data["time"]
-    if done - 1e-6 < time[0] + width:
-        raise ValueError(f"done at {done:.4g} s leaves no cycle before it")
+    release = done - RELEASE_CYCLES * CLOCK_PERIOD
+    if release - 1e-6 < time[0] + width:
+        raise ValueError(f"done at {done:.4g} s leaves no cycle before cal falls")
     worst = {"overlap": math.inf, "lowest": math.inf, "settle_1pct": 0.0, "settle_05pct": 0.0}
     for branch in BRANCHES:
         current = data[f"i(vout{branch})"]
@@ -173,11 +176,11 @@ def turn_on(data, done, width=100e-9):
         # The aggressor's edges reach the pins through their capacitance and carry no net charge,
         # so each output is taken as its mean over the 100 ns before each point.
         mean = running_mean(time, current, width)
-        after = (time >= done + width) & (time <= done + 3e-6)
-        worst["overlap"] = min(worst["overlap"], window_mean(time, current, done - 0.9e-6, done - 0.1e-6))
+        after = (time >= release + width) & (time <= release + 3e-6)
+        worst["overlap"] = min(worst["overlap"], window_mean(time, current, release - 0.9e-6, release - 0.1e-6))
         worst["lowest"] = min(worst["lowest"], float(numpy.min(mean[after])))
-        worst["settle_1pct"] = max(worst["settle_1pct"], settle_time(time, mean, done, final, 0.01))
-        worst["settle_05pct"] = max(worst["settle_05pct"], settle_time(time, mean, done, final, 0.005))
+        worst["settle_1pct"] = max(worst["settle_1pct"], settle_time(time, mean, release, final, 0.01))
+        worst["settle_05pct"] = max(worst["settle_05pct"], settle_time(time, mean, release, final, 0.005))
     return worst
 
 
@@ -306,10 +309,11 @@ def plot_turn_on(data, run):
     time = data["time"]
     done = run["done"]
     worst = turn_on(data, done)
-    print(f"turn-on at tt: outputs at {worst['overlap'] * 1e6:.3f} uA in the cycle before done, lowest "
-          f"{worst['lowest'] * 1e6:.3f} uA after done, within 1% at {worst['settle_1pct'] * 1e6:.3f} us "
-          f"and within 0.5% at {worst['settle_05pct'] * 1e6:.3f} us after done")
-    shown = (time >= done - 1.3e-6) & (time <= done + 3e-6)
+    print(f"turn-on at tt: outputs at {worst['overlap'] * 1e6:.3f} uA in the cycle before cal falls, lowest "
+          f"{worst['lowest'] * 1e6:.3f} uA after cal falls, within 1% at {worst['settle_1pct'] * 1e6:.3f} us "
+          f"and within 0.5% at {worst['settle_05pct'] * 1e6:.3f} us after cal falls, "
+          f"{RELEASE_CYCLES * CLOCK_PERIOD * 1e6:g} us before done")
+    shown = (time >= done - (RELEASE_CYCLES + 1.3) * CLOCK_PERIOD) & (time <= done + 3e-6)
     figure, (logic, outputs) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, height_ratios=[1, 2])
     zoom = (time[shown] - done) * 1e6
     for offset, node in enumerate(["v(xdut.deliver)", "v(xdut.cal)", "v(done)"]):

@@ -9,7 +9,7 @@ from conftest import CASES, INCLUDE, ROOT, Run
 sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet  # noqa: E402
 
-SUPPLY = "iidd 0 supply pwl(0 500u 2.1u 500u 2.11u 130u 52.5125u 130u 52.5135u 120u)"
+SUPPLY = "iidd 0 supply pwl(0 500u 2.1u 500u 2.11u 130u 54.5115u 130u 54.5125u 120u)"
 TEMPERATURE = ["temp-sweep"] + [f"i(vout{branch})" for branch in range(4)]
 
 
@@ -31,7 +31,7 @@ def garbled(folder, name, garble):
 def phases(settle, search):
     """The known calibrate case with its own supply current in the settle and search phases, in uA."""
     text = (CASES / "calibrate_known.sp").read_text()
-    steps = f"2.11u {settle}u 7.5025u {settle}u 7.5026u {search}u 52.5125u {search}u 52.5135u 120u"
+    steps = f"2.11u {settle}u 7.5025u {settle}u 7.5026u {search}u 54.5115u {search}u 54.5125u 120u"
     return text.replace(SUPPLY, f"iidd 0 supply pwl(0 500u 2.1u 500u {steps})")
 
 
@@ -127,7 +127,7 @@ def test_columns_one_row_fails(tmp_path):
 
 def test_figures_garbled_value_fails(tmp_path):
     path = tmp_path / "run.log"
-    path.write_text("cycles = 51\nerror_pct = 0.4.2\n")
+    path.write_text("cycles = 53\nerror_pct = 0.4.2\n")
     with pytest.raises(ValueError):
         datasheet.read_figures(path)
 
@@ -176,15 +176,16 @@ def test_settle_time_never_settled_fails():
 
 # CALIBRATE RUN
 
-def calibrate_run(done=52.5e-6, codes=(24, 15, 9, 29), dips=((2e-6, 1e-6),) * 4, overlaps=(10e-6,) * 4, high=1.8):
-    """A run of 73 us: rst_n at 2.2 us, clock edges at 0.5 us + k us, and outputs that deliver
-    their overlap level from 1 us before done, then 20 uA less a triangle dip (depth, width) from done."""
-    time = numpy.arange(0, 73e-6, 5e-9)
+def calibrate_run(done=54.5e-6, codes=(24, 15, 9, 29), dips=((2e-6, 1e-6),) * 4, overlaps=(10e-6,) * 4, high=1.8):
+    """A run of 75 us: rst_n at 2.2 us, clock edges at 0.5 us + k us, cal falling 2 us before done,
+    and outputs that deliver their overlap level from 1 us before cal falls, then 20 uA less a
+    triangle dip (depth, width) from cal falling."""
+    time = numpy.arange(0, 75e-6, 5e-9)
     data = {"time": time, "v(clk)": high * (((time - 0.5e-6) % 1e-6 < 0.5e-6) & (time >= 0.5e-6)),
             "v(rst_n)": high * (time >= 2.2e-6), "v(done)": high * (time >= (done or 1.0)),
             "v(xdut.xcore.sense)": 0.6 + 0.1 * numpy.sin(time * 1e6)}
     for branch, ((depth, width), overlap) in enumerate(zip(dips, overlaps)):
-        start = done or 1.0
+        start = done - 2e-6 if done else 1.0
         dip = depth * numpy.clip(1 - numpy.abs(time - start - width / 2) / (width / 2), 0, None)
         data[f"i(vout{branch})"] = numpy.where(time < start - 1e-6, 0, numpy.where(time < start, overlap, 20e-6 - dip))
         for bit in range(5):
@@ -195,8 +196,8 @@ def calibrate_run(done=52.5e-6, codes=(24, 15, 9, 29), dips=((2e-6, 1e-6),) * 4,
 
 def test_calibration_known_answer():
     run = datasheet.calibration(calibrate_run())
-    assert run["cycles"] == 51
-    assert run["done"] == pytest.approx(52.4975e-6, abs=3e-9)
+    assert run["cycles"] == 53
+    assert run["done"] == pytest.approx(54.4975e-6, abs=3e-9)
     assert run["codes"] == [24, 15, 9, 29]
     assert run["outputs"] == pytest.approx([20e-6] * 4, rel=1e-9)
     assert run["supply"] == pytest.approx(30e-6, rel=1e-9)
@@ -237,8 +238,9 @@ def test_calibration_missing_code_fails():
 # OUTPUTS AT DONE
 
 def test_turn_on_known_answer():
-    # The 100 ns mean of a triangle dip of 2 uA over 1 us lags it by 50 ns and bottoms at 1.9 uA.
-    worst = datasheet.turn_on(calibrate_run(), 52.5e-6)
+    # The 100 ns mean of a triangle dip of 2 uA over 1 us lags it by 50 ns and bottoms at 1.9 uA,
+    # and every figure counts from cal falling, 2 us before done.
+    worst = datasheet.turn_on(calibrate_run(), 54.5e-6)
     assert worst["overlap"] == pytest.approx(10e-6, rel=1e-6)
     assert worst["lowest"] == pytest.approx(18.1e-6, rel=1e-3)
     assert worst["settle_1pct"] == pytest.approx(1.0e-6, abs=6e-9)
@@ -249,28 +251,28 @@ def test_turn_on_ignores_a_spike_without_charge():
     data = calibrate_run()
     spike = numpy.nonzero(data["time"] >= 54.5e-6)[0][0]
     data["i(vout1)"][spike:spike + 2] += [-1e-6, 1e-6]
-    assert datasheet.turn_on(data, 52.5e-6)["settle_05pct"] == pytest.approx(1.025e-6, abs=6e-9)
+    assert datasheet.turn_on(data, 54.5e-6)["settle_05pct"] == pytest.approx(1.025e-6, abs=6e-9)
 
 
 @pytest.mark.parametrize("slow", [0, 3])
 def test_turn_on_slowest_branch(slow):
     dips = [(2e-6, 1e-6)] * 4
     dips[slow] = (2e-6, 2e-6)
-    assert datasheet.turn_on(calibrate_run(dips=dips), 52.5e-6)["settle_1pct"] == pytest.approx(1.95e-6, abs=6e-9)
+    assert datasheet.turn_on(calibrate_run(dips=dips), 54.5e-6)["settle_1pct"] == pytest.approx(1.95e-6, abs=6e-9)
 
 
 @pytest.mark.parametrize("deep", [0, 3])
 def test_turn_on_deepest_branch(deep):
     dips = [(2e-6, 1e-6)] * 4
     dips[deep] = (5e-6, 1e-6)
-    assert datasheet.turn_on(calibrate_run(dips=dips), 52.5e-6)["lowest"] == pytest.approx(15.25e-6, rel=1e-3)
+    assert datasheet.turn_on(calibrate_run(dips=dips), 54.5e-6)["lowest"] == pytest.approx(15.25e-6, rel=1e-3)
 
 
 @pytest.mark.parametrize("low", [0, 3])
 def test_turn_on_lowest_overlap(low):
     overlaps = [10e-6] * 4
     overlaps[low] = 7e-6
-    assert datasheet.turn_on(calibrate_run(overlaps=overlaps), 52.5e-6)["overlap"] == pytest.approx(7e-6, rel=1e-6)
+    assert datasheet.turn_on(calibrate_run(overlaps=overlaps), 54.5e-6)["overlap"] == pytest.approx(7e-6, rel=1e-6)
 
 
 def test_turn_on_without_steady_window_fails():
@@ -282,7 +284,7 @@ def test_turn_on_never_settled_fails():
     data = calibrate_run()
     data["i(vout2)"][-400:] *= 1.05
     with pytest.raises(ValueError):
-        datasheet.turn_on(data, 52.5e-6)
+        datasheet.turn_on(data, 54.5e-6)
 
 
 # MODEL DRAWS
