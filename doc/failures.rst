@@ -68,7 +68,7 @@ Sequencer and top level
   rises at cycle 53, two cycles after cal falls. From done rising to 20 us later no 100 ns mean of
   an output leaves its final value by more than 0.19% at tt, 0.26% at ss_cold, 0.16% at ss_hot
   and 0.17% at ff_hot (``signoff sim signoff/tismira.toml calibrate --corner CORNER --samples 0
-  --out build/run/cal_CORNER``, array and sink extracted). The largest of these comes about 13 us
+  --out build/run/cal_CORNER``, array and sink extracted). At tt the largest comes about 13 us
   after done, from the aggressor's supply steps. The kick itself is unchanged: in a rerun of the
   tt deck with more nodes saved, the outputs fall to 18.06 uA after cal falls and are within 1%
   of their final value 1.10 us after it.
