@@ -94,10 +94,10 @@ Repairs after the review of the first circuit
   when cal falls vbnc dips 10 mV, then rises 77 mV at 128 ns, and is back within 1 mV at 1.7 us.
   The iref pin dips 21.7 mV, and every output sags from 20.0 to 18.35 uA (-8.3%) at 290 ns,
   within 1% at 1.18 us and 0.1% at 1.8 us. The sink's mirror devices go into triode as the sink
-  switches off, and their gate charge pulls the iref node. It is not fixed and stands in the
-  pending list. The calibrate run at ss_cold with the array and sink extracted (``signoff sim
+  switches off, and their gate charge pulls the iref node. done now waits two cycles after cal
+  falls for it (the note on done above). The calibrate run at ss_cold with the array and sink extracted (``signoff sim
   signoff/tismira.toml calibrate --corner ss_cold --samples 0``) shows the same sag: the outputs
-  read 18.3 uA 0.3 us after done and 19.9 uA 1 us after it.
+  read 18.3 uA 0.3 us after cal fell, when done rose with it, and 19.9 uA 1 us after it.
 - **Codes made up from missing lines.** The calibrate measurement read the final codes into a
   vector that started at 0, 1, 2 and so on, so a missing code line left a plausible level and a
   code was printed for it. Every level now starts below any real one.
