@@ -66,8 +66,9 @@ datasheet-model: yield
 	$(PYTHON) scripts/datasheet.py model
 
 # SIGN-OFF
-# signoff exits 0 for PARTIAL too, so the verdict line is read as well.
-signoff: all
+# signoff exits 0 for PARTIAL too, so the verdict line is read as well. The model bench runs in
+# build/venv, whatever PYTHON names.
+signoff: all build/venv/bin/python
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config | tee $(BUILD)/signoff.$$(basename $$config .toml).log; \
