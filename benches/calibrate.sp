@@ -10,10 +10,15 @@ Tismira calibration, whole circuit with the digital supply aggressor
 
 * SUPPLY WITH AGGRESSOR
 * Seeded uniform steps of up to 50 mV every 50 ns, and a 100 mV dip of 10 ns at each rising clock
-* edge, behind 1 ohm and 1 nF so that the steps get edges of about 1 ns.
+* edge, behind 1 ohm and 1 nF so that the steps get edges of about 1 ns. aggressor scales both,
+* and 0 gives a quiet supply.
+* The steps start 25 ns off the 50 ns grid on which every edge of the bench lies. A step on an edge
+* puts a second breakpoint about 1e-16 s away, and the attosecond time steps between the two
+* stalled a quiet run at the reset release.
+.param aggressor=1
 vramp supply_ramp 0 pwl(0 0 2u {vdd})
-vnoise supply_noise supply_ramp trrandom(1 50n 0 0.05 0)
-vdip supply_source supply_noise pulse(0 -0.1 0.5u 1n 1n 8n 1u)
+vnoise supply_noise supply_ramp trrandom(1 50n 25n {0.05 * aggressor} 0)
+vdip supply_source supply_noise pulse(0 {-0.1 * aggressor} 0.5u 1n 1n 8n 1u)
 rsupply supply_source supply 1
 csupply supply 0 1n
 vidd supply vdd 0
