@@ -8,8 +8,10 @@ vsupply vdd 0 {vdd}
 
 * BIAS
 * The bias generator and the reference diode of the sink, as in the core, fed by the 10 uA
-* reference; the sink itself is off with cal low.
-iiref vdd iref 10u
+* reference through its source impedance; the sink itself is off with cal low.
+iref 0 iref 10u
+rref iref 0 100meg
+cref iref 0 5p
 ven en 0 {vdd}
 xbias iref vbnc vbp vbpc en vdd 0 tismira_biasgen
 xsink iref vbnc sink_drain 0 vdd 0 tismira_refsink
