@@ -10,7 +10,8 @@ def test_known_answer(ngspice, case):
     assert not run.errors
     assert run.figures["settle_us"] == pytest.approx(1.0 * SETTLE, abs=0.01)
     assert run.figures["pin_max_v"] == pytest.approx(1.25, abs=0.005)
-    assert run.figures["pin_headroom_v"] == pytest.approx(0.55, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(0.70, abs=0.005)
+    assert run.figures["pin_above_vdd_v"] == pytest.approx(0.60, abs=0.005)
 
 
 def test_slowest_branch_first(ngspice, case):
@@ -45,10 +46,53 @@ def test_last_exit_from_band_counts(ngspice, case):
     assert run.figures["settle_us"] == pytest.approx(8 + math.sqrt(math.log(3)), abs=0.02)
 
 
-def test_pin_above_supply_gives_negative_headroom(ngspice, case):
-    text = case("startup_known.sp").replace("1.25 * time / 1.1m", "2.3 * time / 1.1m")
+# PIN DURING THE LAST RAMP
+# A narrow bump on the 0.6 V pin at 2.0 ms, where the last ramp has taken vdd to 0.9 V.
+
+def last_ramp_bump(height):
+    return f"1.25 * time / 1.1m : 0.6 + {height} * exp(-((time - 2.0m) / 5u) ^ 2)"
+
+
+def test_pin_over_allowance_during_ramp(ngspice, case):
+    text = case("startup_known.sp").replace("1.25 * time / 1.1m : 0.6", last_ramp_bump(1.45))
     run = ngspice(text)
-    assert run.figures["pin_headroom_v"] == pytest.approx(-0.5, abs=0.005)
+    assert run.figures["pin_max_v"] == pytest.approx(2.05, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(-0.10, abs=0.005)
+
+
+def test_pin_above_ramping_supply(ngspice, case):
+    # 1.6 V against 0.9 V at the bump's centre; vdd rises 9 mV over the bump's 5 us half width.
+    text = case("startup_known.sp").replace("1.25 * time / 1.1m : 0.6", last_ramp_bump(1.0))
+    run = ngspice(text)
+    assert run.figures["pin_above_vdd_v"] == pytest.approx(0.70, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(0.35, abs=0.005)
+
+
+def test_higher_pin_peak_first(ngspice, case):
+    text = case("startup_known.sp").replace("1.25 * time / 1.1m : 0.6", last_ramp_bump(1.0))
+    run = ngspice(text.replace("1.25 * time / 1.1m", "1.75 * time / 1.1m"))
+    assert run.figures["pin_max_v"] == pytest.approx(1.75, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(0.20, abs=0.005)
+
+
+def test_higher_pin_peak_last(ngspice, case):
+    text = case("startup_known.sp").replace("1.25 * time / 1.1m : 0.6", last_ramp_bump(1.15))
+    run = ngspice(text.replace("1.25 * time / 1.1m", "1.6 * time / 1.1m"))
+    assert run.figures["pin_max_v"] == pytest.approx(1.75, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(0.20, abs=0.005)
+
+
+def test_missing_pin_gives_no_pin_figure(ngspice, case):
+    run = ngspice(case("startup_known.sp").replace("biref iref 0", "biref elsewhere 0"))
+    assert "pin_max_v" not in run.figures
+    assert "pin_headroom_v" not in run.figures
+    assert "pin_above_vdd_v" not in run.figures
+    assert run.figures["settle_us"] == pytest.approx(1.0 * SETTLE, abs=0.01)
+
+
+def test_missing_supply_gives_no_pin_above_supply(ngspice, case):
+    run = ngspice(case("startup_known.sp").replace("vsupply vdd 0", "vsupply elsewhere 0"))
+    assert "pin_above_vdd_v" not in run.figures
 
 
 def test_missing_branch_gives_no_settling(ngspice, case):

@@ -1,15 +1,26 @@
 .control
 * PIN VOLTAGE
-* The headroom is taken against the supply at the end of the run, the corner's vdd.
+* Nothing on the pin has a junction to vdd. The clamp PMOS has its well on the pin and the NMOS
+* drains sit in the p-substrate, so the pin may stand above a ramping or absent supply. Every
+* oxide on it sees the pin against vss or a node between vss and vdd, so the allowance is a fixed
+* 1.95 V at every instant, the highest supply of the kit's 1.8 V Liberty corners.
+let pin_rating = 1.95
 let pin_max = -1
-let vdd_end = -1
 meas tran pin_max max v(iref)
-meas tran vdd_end find v(vdd) at=2.55m
-if pin_max > 0 & vdd_end > 0
+if pin_max > 0
   let pin_max_v = pin_max
-  let pin_headroom_v = vdd_end - pin_max
+  let pin_headroom_v = pin_rating - pin_max
   echo "pin_max_v = $&pin_max_v"
   echo "pin_headroom_v = $&pin_headroom_v"
+end
+
+* PIN ABOVE THE INSTANTANEOUS SUPPLY
+let pin_above = -1000
+let pin_over_vdd = v(iref) - v(vdd)
+meas tran pin_above max pin_over_vdd
+if pin_above > -1000
+  let pin_above_vdd_v = pin_above
+  echo "pin_above_vdd_v = $&pin_above_vdd_v"
 end
 
 * SETTLING
