@@ -10,7 +10,7 @@ COSIM := $(BUILD)/rtl/tismira_cal_cosim.vvp
 PYTHON_EXE ?= python3
 GDS := $(BUILD)/gds/tismira_refsink.gds $(BUILD)/gds/tismira_array.gds
 
-.PHONY: all calibrate mismatch yield logic flow datasheet datasheet-model test check signoff clean
+.PHONY: all calibrate quiet-supply mismatch yield logic flow datasheet datasheet-model test check signoff clean
 
 all: $(COSIM) $(GDS)
 
@@ -26,6 +26,11 @@ $(GDS) &: layout/tismira_core.py
 # MAIN JOB
 calibrate: all
 	signoff sim signoff/tismira.toml calibrate --corner tt --samples 0
+
+# The whole circuit at ss_cold with a quiet supply, over three seeds of 14 samples (about 40
+# minutes on two cores), outside CI.
+quiet-supply: all
+	bash scripts/quiet_supply.sh
 
 # MODEL
 mismatch: $(PYTHON)

@@ -120,6 +120,25 @@ Model
   in the pending list. By area alone, units of about 11 um2 (L=5.5) would bring it near
   0.39 LSB, which moves the array, its drawing and the vbp diode alike.
 
+Testbenches
+-----------
+
+- **Quiet-supply calibrate run stalled at the reset release.** With the aggressor off, 3 of the 56
+  mismatch samples of seeds 0 to 3 at ss_cold (sample 4 of seed 0, which is CI's, sample 7 of seed
+  2 and sample 12 of seed 3) stopped at 2.2 us with "Timestep too small" on the branch of an
+  output's source, and ran with the aggressor on. Every edge of the bench lies on a 50 ns grid, and
+  the aggressor's steps did too, so each coincidence left two breakpoints about 1e-16 s apart,
+  which ngspice crossed in steps of about 1e-17 s. The capacitor currents at such steps are
+  rounding noise. Before calibration the outputs carry a few pA and the supply about 86 nA, so on a
+  quiet supply their ideal sources' branch currents could not meet the current tolerance, while the
+  aggressor's own currents had widened it. Taking the 1 pF off the output sources did not help, and
+  1 kohm ahead of each output moved the stall to the supply ammeter in one sample. The aggressor's
+  steps now start 25 ns off the grid. No step below 10 fs is left in the first 12 us, and the 56
+  samples ran. The figures come from copies of the deck of ``signoff sim signoff/tismira.toml
+  calibrate --corner ss_cold --samples 14 --at aggressor=0 --out build/run/cal_quiet_probe``,
+  stopped at 4 us, with the seed option set to each sample's. The full runs after the fix are in
+  Corners at the crossings, Quiet supply.
+
 Stack margins
 -------------
 
