@@ -10,7 +10,7 @@ def test_known_answer(ngspice, case):
     assert not run.errors
     assert run.figures["settle_us"] == pytest.approx(1.0 * SETTLE, abs=0.01)
     assert run.figures["pin_max_v"] == pytest.approx(1.25, abs=0.005)
-    assert run.figures["pin_headroom_v"] == pytest.approx(0.70, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(0.55, abs=0.005)
     assert run.figures["pin_above_vdd_v"] == pytest.approx(0.60, abs=0.005)
 
 
@@ -57,7 +57,7 @@ def test_pin_over_allowance_during_ramp(ngspice, case):
     text = case("startup_known.sp").replace("1.25 * time / 1.1m : 0.6", last_ramp_bump(1.45))
     run = ngspice(text)
     assert run.figures["pin_max_v"] == pytest.approx(2.05, abs=0.005)
-    assert run.figures["pin_headroom_v"] == pytest.approx(-0.10, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(-0.25, abs=0.005)
 
 
 def test_pin_above_ramping_supply(ngspice, case):
@@ -65,21 +65,27 @@ def test_pin_above_ramping_supply(ngspice, case):
     text = case("startup_known.sp").replace("1.25 * time / 1.1m : 0.6", last_ramp_bump(1.0))
     run = ngspice(text)
     assert run.figures["pin_above_vdd_v"] == pytest.approx(0.70, abs=0.005)
-    assert run.figures["pin_headroom_v"] == pytest.approx(0.35, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(0.20, abs=0.005)
 
 
 def test_higher_pin_peak_first(ngspice, case):
     text = case("startup_known.sp").replace("1.25 * time / 1.1m : 0.6", last_ramp_bump(1.0))
     run = ngspice(text.replace("1.25 * time / 1.1m", "1.75 * time / 1.1m"))
     assert run.figures["pin_max_v"] == pytest.approx(1.75, abs=0.005)
-    assert run.figures["pin_headroom_v"] == pytest.approx(0.20, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(0.05, abs=0.005)
 
 
 def test_higher_pin_peak_last(ngspice, case):
     text = case("startup_known.sp").replace("1.25 * time / 1.1m : 0.6", last_ramp_bump(1.15))
     run = ngspice(text.replace("1.25 * time / 1.1m", "1.6 * time / 1.1m"))
     assert run.figures["pin_max_v"] == pytest.approx(1.75, abs=0.005)
-    assert run.figures["pin_headroom_v"] == pytest.approx(0.20, abs=0.005)
+    assert run.figures["pin_headroom_v"] == pytest.approx(0.05, abs=0.005)
+
+
+def test_rating_holds_above_a_high_supply(ngspice, case):
+    # At 1.98 V the 1.95 V oxide rating is the lower limit.
+    run = ngspice(case("startup_known.sp").replace(" 1.8 ", " 1.98 ").replace(" 1.8)", " 1.98)"))
+    assert run.figures["pin_headroom_v"] == pytest.approx(0.70, abs=0.005)
 
 
 def test_missing_pin_gives_no_pin_figure(ngspice, case):
@@ -90,9 +96,10 @@ def test_missing_pin_gives_no_pin_figure(ngspice, case):
     assert run.figures["settle_us"] == pytest.approx(1.0 * SETTLE, abs=0.01)
 
 
-def test_missing_supply_gives_no_pin_above_supply(ngspice, case):
+def test_missing_supply_gives_no_pin_figures(ngspice, case):
     run = ngspice(case("startup_known.sp").replace("vsupply vdd 0", "vsupply elsewhere 0"))
     assert "pin_above_vdd_v" not in run.figures
+    assert "pin_headroom_v" not in run.figures
 
 
 def test_missing_branch_gives_no_settling(ngspice, case):

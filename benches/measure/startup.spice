@@ -2,14 +2,21 @@
 * PIN VOLTAGE
 * Nothing on the pin has a junction to vdd. The clamp PMOS has its well on the pin and the NMOS
 * drains sit in the p-substrate, so the pin may stand above a ramping or absent supply. Every
-* oxide on it sees the pin against vss or a node between vss and vdd, so the allowance is a fixed
-* 1.95 V at every instant, the highest supply of the kit's 1.8 V Liberty corners.
+* oxide on it sees the pin against vss or a node between vss and vdd, rated to 1.95 V, the highest
+* supply of the kit's 1.8 V Liberty corners. The pin is held below the lower of that rating and
+* the corner's supply at the end of the run, so that it also stays below vdd in operation.
 let pin_rating = 1.95
 let pin_max = -1
+let vdd_end = -1
 meas tran pin_max max v(iref)
-if pin_max > 0
+meas tran vdd_end find v(vdd) at=2.55m
+if pin_max > 0 & vdd_end > 0
+  let pin_limit = vdd_end
+  if pin_rating < vdd_end
+    let pin_limit = pin_rating
+  end
   let pin_max_v = pin_max
-  let pin_headroom_v = pin_rating - pin_max
+  let pin_headroom_v = pin_limit - pin_max
   echo "pin_max_v = $&pin_max_v"
   echo "pin_headroom_v = $&pin_headroom_v"
 end

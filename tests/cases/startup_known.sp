@@ -3,7 +3,7 @@ Startup measurement on branch currents with known exponential settling
 * value with its own time constant, scaled by 1, 1.25 and 0.9 in the three cases, so it stays
 * outside 0.1% for tau * ln(1000). Branch 2 in the second case is the slowest, at 1 us, which
 * gives settle_us = 6.908. The pin peaks at 1.25 V at the end of the first ramp, so
-* pin_headroom_v = 1.95 - 1.25 = 0.70, and it stands 0.6 V above vdd while vdd is off.
+* pin_headroom_v = 1.8 - 1.25 = 0.55, and it stands 0.6 V above vdd while vdd is off.
 vsupply vdd 0 pwl(0 0 1m 1.8 1.16m 1.8 1.17m 0 1.3m 0 1.302m 1.8 1.36m 1.8 1.37m 0 1.5m 0 2.5m 1.8)
 bstart start 0 v = time >= 2.5m ? 2.5m : (time >= 1.302m ? 1.302m : 1.1m)
 bscale scale 0 v = time >= 2.5m ? 0.9 : (time >= 1.302m ? 1.25 : 1)
