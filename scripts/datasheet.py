@@ -445,8 +445,10 @@ def table_rows(specs, values, netlist):
         places = dict(found)
         if len(places) != len(found):
             raise ValueError(f"row {spec['name']}: a corner or sample appears twice")
-        if all(re.fullmatch(r"tt sample \d+", where) for where in places):
-            typical, over = f"{numpy.mean(numbers):.4g} (mean)", f"{len(found)} samples at tt"
+        sampled = {re.fullmatch(r"(\w+) sample \d+", where)[1] if re.fullmatch(r"\w+ sample \d+", where) else None
+                   for where in places}
+        if len(sampled) == 1 and None not in sampled and sampled <= set(CORNERS):
+            typical, over = f"{numpy.mean(numbers):.4g} (mean)", f"{len(found)} samples at {sampled.pop()}"
         elif set(places) <= set(CORNERS):
             typical = f"{places['tt']:.4g}" if "tt" in places else ""
             over = "the four corners" if len(places) == len(CORNERS) else ", ".join(places)

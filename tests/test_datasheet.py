@@ -333,7 +333,8 @@ def test_draws_plot(tmp_path):
 
 SPECS = [{"name": "accuracy", "figure": "calibrate.error_pct", "max": 2.5, "unit": "%"},
          {"name": "accuracy_mismatch", "figure": "calibrate.error_pct", "max": 2.5, "unit": "%", "samples": 3},
-         {"name": "model_agreement", "figure": "model.code_error", "max": 1, "unit": "code"}]
+         {"name": "model_agreement", "figure": "model.code_error", "max": 1, "unit": "code"},
+         {"name": "compliance_mismatch", "figure": "compliance.compliance_pct", "max": 1, "unit": "%", "samples": 2}]
 
 
 def test_table_known_answer():
@@ -341,6 +342,7 @@ def test_table_known_answer():
     assert rows[0] == ["accuracy", "%", "at most 2.5", "0.2", "0.4", "0.9", "the four corners", "calibrate"]
     assert rows[1] == ["accuracy_mismatch", "%", "at most 2.5", "0.3", "0.6333 (mean)", "1.1", "3 samples at tt", "calibrate"]
     assert rows[2][:4] == ["model_agreement", "code", "at most 1", "to be filled"]
+    assert rows[3] == ["compliance_mismatch", "%", "at most 1", "0.35", "0.385 (mean)", "0.42", "2 samples at ss_cold", "compliance"]
 
 
 def test_table_rows_in_reverse_order(tmp_path):
@@ -356,7 +358,9 @@ def test_table_rows_in_reverse_order(tmp_path):
                                     ("row,where,value", "row,corner,value"),
                                     ("accuracy,ss_cold,0.9", "accuracy,tt,0.9"),
                                     ("accuracy,ss_cold,0.9", "accuracy,fast,0.9"),
-                                    ("accuracy,tt,0.4,", "accuracy,,0.4,")])
+                                    ("accuracy,tt,0.4,", "accuracy,,0.4,"),
+                                    ("ss_cold sample 2", "tt sample 2"),
+                                    ("ss_cold sample 2", "fast sample 2")])
 def test_table_garbled_values_fail(tmp_path, garble):
     with pytest.raises(ValueError):
         datasheet.table_rows(SPECS, datasheet.read_values(garbled(tmp_path, "datasheet_values.csv", garble)), lambda bench: bench)
