@@ -118,6 +118,10 @@ therefore also runs at ss_cold with the aggressor off, outside CI. The deck para
 scales the aggressor's steps and its clock-edge dips, and its default of 1 is CI's aggressor. The
 array and the sink are their extracted layouts, the other blocks their schematics.
 
+These runs were made with done at cycle 51 and before the shared bias devices were resized, so
+their cycles and supply currents are those of that design. The cause they test, the time grid of
+the bench's sources, is unchanged.
+
 The command was ``make quiet-supply``, which runs ``scripts/quiet_supply.sh`` on two cores, one
 ``--out`` folder a seed::
 

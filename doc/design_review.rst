@@ -6,9 +6,15 @@ only the requirements and the plan. Each finding below was shown with a failing 
 names the bench or run that now covers it. A second review of the plan, also by reading,
 added case S1. Case C1 is a change made during the design. A review of the first whole circuit,
 by a reviewer who had no part in it, read the netlists, benches and notes and ran operating points
-on a scratch copy. It found D1 to D5 and checked C1. The vbnc kick when cal falls, which it
-worked by hand at about 1 mV, was simulated once since: it is larger, and stands in the pending
-list (figures in the failure notes).
+on a scratch copy. It found D1 to D5 and checked C1. It also worked the vbnc kick when cal falls
+by hand at about 1 mV, recovering in nanoseconds, and recorded it as sound. That was wrong: the
+kick dips every output by about 9% for a microsecond (E1).
+
+A review of the drawn core and the completed specification read the netlists, benches, model,
+logic, flow, layout script and a finished sign-off run, and found E1 to E8 (E8 from runs on a
+scratch copy of the schematic). A review of the plan for the 5 uA range found P1 to P4, of which
+P3 bears on the 20 uA design as well. E2, E3, P1, P2 and P4 are open, and the work that closes
+them is the 5 uA range and the model's comparison on mismatch, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -83,13 +89,13 @@ list (figures in the failure notes).
      - The datasheet states the behaviour, and the sequence still ends with done.
      - The logic bench with the comparator stuck high and stuck low and two cases without a
        reference (row logic_bench, in CI now). One calibrate run at tt without iref, outside
-       CI, in the datasheet: done rises at cycle 51 with every code at 0 and no output
+       CI, in the datasheet: done rises at cycle 53 with every code at 0 and no output
        current.
    * - R8
      - done rose on the edge that wrote the last code bit, so a block latching the codes on
        done could take the trial bit.
      - Minor
-     - Output cascodes and half-LSB legs at cycle 50, done at cycle 51.
+     - Output cascodes and half-LSB legs at cycle 50, done at cycle 51 (cycle 53 since E1).
      - The logic bench, which checks that the codes are stable from deliver on and when done
        rises (row logic_bench, in CI now).
    * - R9
@@ -172,3 +178,101 @@ list (figures in the failure notes).
        while no branch is selected.
      - Calibrate bench at every corner, which prints the lowest sense voltage (project row
        sense_in_rails, at least -0.05 V), in CI now.
+   * - E1
+     - done rose on the edge on which cal fell. cal low pulls the sink's cascode gate to vss,
+       the sink mirror (1120 um2 of gate on the iref node) falls from saturation into triode,
+       and its gate charge pulls the iref node, so every output read 18.09 uA (-9.2%) at tt
+       0.3 us after done and was within 1% only after 1.09 us.
+     - Serious
+     - done waits for the outputs: cal falls at cycle 51 and done rises at cycle 53. The kick
+       itself stays. Removing it at its cause would keep the sink drawing 20 uA from vdd after
+       calibration, or put a switch in the gate line of the drawn, matched sink mirror. Two
+       cycles cost nothing against the 60-cycle limit.
+     - Project row done_settled (at most 1%, every corner, in CI now): 0.16 to 0.26% over the
+       four corners. The logic bench checks done at cycle 53 and cal low from cycle 51.
+   * - E2
+     - The model's codes are compared with the transistors only at zero mismatch, with its
+       parameters averaged over the branches, so an error in Avt, the vbp shift, the output
+       resistance or the decision leaves model_agreement at 0.
+     - Serious
+     - Open. The model bench will also compare the error at 0.6 V with the half-LSB leg on, and
+       the spread of ten or more extracted copies with the kit's mismatch on.
+     - Project rows model_error_agreement and model_spread, not built yet.
+   * - E3
+     - The Avt constants are typed in from a one-off run at tt.
+     - Minor
+     - Open. Avt will come from pairs of unit devices in the model bench's own run.
+     - Project row model_spread, not built yet.
+   * - E4
+     - The array headroom bench fed iref from an ideal source, without the 100 Mohm and 5 pF of
+       the other benches.
+     - Minor
+     - The headroom bench feeds iref through 100 Mohm and 5 pF. The figure moved by less than
+       0.1 mV (0.3145 V at ff_hot, 0.2926 V at ss and 100 C). The model's block runs still use
+       an ideal source, which the model's comparison on mismatch (E2) takes up.
+     - Row stack_headroom of tismira_array (in CI now).
+   * - E5
+     - startup_pin_voltage compared the pin with the corner's final vdd, while at ss_cold the
+       pin reaches 1.25 V at 2.18 ms with the ramping vdd near 1.09 V.
+     - Minor
+     - The bench prints the pin's height above the instantaneous vdd (pin_above_vdd_v, 0.67 to
+       0.78 V over the corners, with vdd at 0 V and iref flowing). Nothing on the pin has a
+       junction to vdd, so the allowance is set by the oxides on it, which see the pin against
+       vss, rated to 1.95 V. The row holds the pin below the lower of that rating and the
+       corner's supply, and the comment beside the row says so.
+     - Project row startup_pin_voltage (every corner, in CI now).
+   * - E6
+     - The supply current over calibration alone is 99.1 uA at tt, which the equal weighting
+       with the steady state hides.
+     - Minor
+     - The calibrate bench prints the supply current during calibration and after done apart
+       (idd_cal_ua and idd_done_ua), and the datasheet gives both.
+     - Calibrate bench (row supply_current), in CI now.
+   * - E7
+     - The transient calibration lands one code above the DC search in 2 of 64 branch results,
+       both near a code boundary.
+     - Minor
+     - None needed. Both results are within the accuracy limit, and the model is held to the DC
+       search.
+     - Recorded only. The model's comparison on mismatch (E2) will show it again.
+   * - E8
+     - The vbpc cascode replica XMP4 was a minimum device (0.105 um2, threshold sigma near 18 mV)
+       and alone set every output cascode's margin. A -54 mV shift of its gate on a copy of the
+       schematic took compliance to 1.41% at tt, 1.47% at ss_cold and 1.45% at ff_hot, which CI
+       could not see, because compliance ran without mismatch.
+     - Serious
+     - Every device that alone sets a shared line keeps 3 sigma of its threshold, through its
+       measured sensitivity, below a quarter of the smallest margin it sets, with the figures
+       beside each device. XMP4 is six W=4.8 L=0.25 devices in series (7.2 um2), and the L=1
+       parts of the mirror and vbnc replicas are series stacks of main mirror fingers.
+     - Project row compliance_mismatch (12 samples at ss_cold, at most 1%, in CI now).
+   * - P1
+     - The pin's capacitance to vdd does not scale with the range, so 10 fF alone injects
+       0.63 uA/V at 10 MHz, above the 0.5 uA/V of the 5 uA range.
+     - Serious
+     - Open, with the 5 uA range. Both paths budgeted at 5 uA, the pin's capacitance to vdd
+       below about 5 fF.
+     - Row supply_rejection_5u, not built yet.
+   * - P2
+     - At a quarter density the W=2 L=5 unit and the sink run at a higher gm/Id, so the 15 to 16
+       step and the sink ratio spread more, and the linear budget reaches about 3.5% once the
+       comparator's and leakage terms are counted as currents.
+     - Serious
+     - Open, with the 5 uA range. A budget of its own, and the units, diode, replicas and sink
+       sized for the 5 uA density where it exceeds 2.5%.
+     - Rows accuracy_5u and accuracy_5u_mismatch, not built yet.
+   * - P3
+     - The rule for shared bias devices assumed that a threshold moves a margin one for one.
+       Run on a copy, the L=1 fingers of the mirror replica and the vbp diode moved compliance
+       by 0.10 and 0.07 points for a 5 mV shift, against 0.89 points for XMP4's -54 mV.
+     - Serious
+     - The rule is written on the margin, through each shared device's measured sensitivity
+       (E8).
+     - Project row compliance_mismatch (in CI now), and compliance_5u_mismatch with the range.
+   * - P4
+     - en also starts a calibration, so a range read when rst_n rises misses a change made
+       while en is low.
+     - Serious
+     - Open, with the 5 uA range. The range register follows the pin while the logic is held in
+       reset and freezes at release.
+     - Logic bench cases and a startup case for the range, not built yet.

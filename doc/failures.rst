@@ -43,6 +43,23 @@ Bias generator
   corner reads 1.36 uA/V.
 - **Sink ratio error above its budget.** At L=12 the 1:2 sink measured 0.26% (1 sigma) over 12
   samples. The reference, sinks, feeders and replica use L=14, for 0.22%.
+- **vbpc cascode replica too small for matching.** XMP4 was one W=0.42 L=0.25 device
+  (0.105 um2, a threshold sigma near 18 mV), and it alone sets the margin of every output
+  cascode's mirror. On a copy of the schematic a -54 mV (3 sigma) shift of its gate took
+  compliance from 0.52% to 1.41% at tt and from 0.49% to 1.47% at ss_cold, which calibration
+  cannot see. Compliance over the 12 samples at ss_cold read 0.32 to 0.87% (``signoff sim
+  signoff/tismira.toml compliance --corner ss_cold --samples 12 --out
+  build/run/base_compliance_mm``, array and sink extracted). A gate offset of 3 sigma on each
+  shared device of the bias generator, on scratch copies of the compliance deck, gave each one's
+  sensitivity in mV of margin per mV, which stands beside the device. XMP4 is now six W=4.8
+  L=0.25 devices in series (7.2 um2), which keeps the short-channel threshold of the cascodes.
+  The same runs showed vbnc moving the sink and reference diode margins by about 4 mV per mV of
+  its replica's threshold, and the mirror replica moving the mirror margin by about 2 mV per mV,
+  so the L=1 parts of both replicas became series stacks of main mirror fingers, with widths
+  trimmed to put vbpc and vbnc back. Compliance at the four corners went from 0.34 to 0.61% to
+  0.33 to 0.47% (``make datasheet``, build/datasheet/corners). The drift row rose from at most
+  0.13% to about 0.45% at ff_hot in single-corner runs of the drift bench on the resized
+  schematic (outside CI), still within its 1%.
 
 Output array and steering
 -------------------------
