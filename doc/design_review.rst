@@ -188,8 +188,8 @@ them is the 5 uA range and the model's comparison on mismatch, which are not bui
        itself stays. Removing it at its cause would keep the sink drawing 20 uA from vdd after
        calibration, or put a switch in the gate line of the drawn, matched sink mirror. Two
        cycles cost nothing against the 60-cycle limit.
-     - Project row done_settled (at most 1%, every corner, in CI now): 0.16 to 0.26% over the
-       four corners. The logic bench checks done at cycle 53 and cal low from cycle 51.
+     - Project row done_settled (at most 1%, every corner, in CI now): 0.13 to 0.24% over the
+       four corners in the sign-off run. The logic bench checks done at cycle 53 and cal low from cycle 51.
    * - E2
      - The model's codes are compared with the transistors only at zero mismatch, with its
        parameters averaged over the branches, so an error in Avt, the vbp shift, the output
@@ -207,8 +207,9 @@ them is the 5 uA range and the model's comparison on mismatch, which are not bui
      - The array headroom bench fed iref from an ideal source, without the 100 Mohm and 5 pF of
        the other benches.
      - Minor
-     - The headroom bench feeds iref through 100 Mohm and 5 pF. The figure moved by less than
-       0.1 mV (0.3145 V at ff_hot, 0.2926 V at ss and 100 C). The model's block runs still use
+     - The headroom bench feeds iref through 100 Mohm and 5 pF. In runs of the bench alone,
+       before the bias generator's resize, the figure moved by less than 0.1 mV (0.3145 V at
+       ff_hot, 0.2926 V at ss and 100 C). The model's block runs still use
        an ideal source, which the model's comparison on mismatch (E2) takes up.
      - Row stack_headroom of tismira_array (in CI now).
    * - E5
@@ -216,7 +217,7 @@ them is the 5 uA range and the model's comparison on mismatch, which are not bui
        pin reaches 1.25 V at 2.18 ms with the ramping vdd near 1.09 V.
      - Minor
      - The bench prints the pin's height above the instantaneous vdd (pin_above_vdd_v, 0.67 to
-       0.78 V over the corners, with vdd at 0 V and iref flowing). Nothing on the pin has a
+       0.77 V over the corners, with vdd at 0 V and iref flowing). Nothing on the pin has a
        junction to vdd, so the allowance is set by the oxides on it, which see the pin against
        vss, rated to 1.95 V. The row holds the pin below the lower of that rating and the
        corner's supply, and the comment beside the row says so.

@@ -57,9 +57,9 @@ Bias generator
   its replica's threshold, and the mirror replica moving the mirror margin by about 2 mV per mV,
   so the L=1 parts of both replicas became series stacks of main mirror fingers, with widths
   trimmed to put vbpc and vbnc back. Compliance at the four corners went from 0.34 to 0.61% to
-  0.33 to 0.47% (``make datasheet``, build/datasheet/corners). The drift row rose from at most
-  0.13% to about 0.45% at ff_hot in single-corner runs of the drift bench on the resized
-  schematic (outside CI), still within its 1%.
+  0.33 to 0.47% (``make datasheet``, build/datasheet/corners), and over the 12 samples at ss_cold
+  to 0.30 to 0.43% (row compliance_mismatch of the sign-off run). The drift row reads 0.02 to
+  0.11% in the same sign-off run, against 0.01 to 0.13% before.
 
 Output array and steering
 -------------------------

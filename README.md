@@ -4,7 +4,9 @@ Tismira is a self-calibrating bias current distributor for the analog blocks of 
 AI accelerator die, in SKY130 with 1.8 V devices. It takes one 10 uA reference and delivers four
 20 uA PMOS source currents. At power-up each output is compared with a 1:2 copy of the reference
 and trimmed by its own 5-bit code to within 2.5% of 20 uA, while the shared supply carries digital
-switching noise. Its bias lines come from a wide-swing cascode bias generator, which places every
+switching noise. The search takes cycles 6 to 49 after the reset release, the outputs take over
+at cycle 50, cal switches the sink and the comparator off at cycle 51, and done rises at cycle 53,
+once every output has settled. Its bias lines come from a wide-swing cascode bias generator, which places every
 mirror just beyond the edge of saturation so that the cascoded outputs keep their output
 resistance from 0.3 V to vdd - 0.5 V.
 
@@ -23,9 +25,11 @@ resistance from 0.3 V to vdd - 0.5 V.
 
 ## Results
 
-The figures below were made on this circuit by the sign-off runs that `make check` makes:
+The figures below were made on this circuit by the sign-off runs that `make check` makes, in the
+run of `.ci/run` on a fresh clone that ended SIGNOFF PASS on all three configurations:
 `signoff run signoff/tismira.toml` judges each row of the specification at the four corners of
-`signoff/tismira.limits.toml` and the mismatch rows over 12 fixed-seed samples at tt, and
+`signoff/tismira.limits.toml` and the mismatch rows over 12 fixed-seed samples at tt (ss_cold for
+compliance_mismatch), and
 `signoff run signoff/tismira_array.toml` and `signoff run signoff/tismira_refsink.toml` judge the
 two drawn blocks alone. In every transistor bench of the first run the output array and the
 reference sink are their extracted layouts (capacitance only, from `layout/tismira_core.py`), and
@@ -38,37 +42,51 @@ the same netlist, the logic rows come from Icarus and the flow rows from OpenROA
 
 | Row | Limit | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| function_typical | at most 2.5 % | 0.43 % | tt | array and sink extracted | tismira |
+| function_typical | at most 2.5 % | 0.51 % | tt | array and sink extracted | tismira |
 | accuracy | at most 2.5 % | 0.51 % | ff_hot | array and sink extracted | tismira |
-| accuracy_mismatch | at most 2.5 % | 0.86 % | tt, sample 9 of 12 | array and sink extracted | tismira |
+| accuracy_mismatch | at most 2.5 % | 0.82 % | tt, sample 6 of 12 | array and sink extracted | tismira |
 | trim_low | at least code 1 | 14 | tt | array and sink extracted | tismira |
 | trim_high | at most code 30 | 15 | ss_cold | array and sink extracted | tismira |
 | trim_low_mismatch | at least code 1 | 10 | tt, sample 4 of 12 | array and sink extracted | tismira |
 | trim_high_mismatch | at most code 30 | 20 | tt, sample 1 of 12 | array and sink extracted | tismira |
-| compliance | at most 1 % | 0.61 % | ff_hot | array and sink extracted | tismira |
-| supply_rejection | at most 2 uA/V | 1.27 uA/V | ss_cold | array and sink extracted | tismira |
-| timing | at most 60 cycles | 51 | every corner | array and sink extracted | tismira |
-| supply_current | at most 100 uA | 59.9 uA | tt | array and sink extracted | tismira |
-| startup | at most 5 us | 4.05 us | ss_hot | array and sink extracted | tismira |
-| stability | at least 60 deg | 88.4 deg | ss_hot | array and sink extracted | tismira |
+| compliance | at most 1 % | 0.47 % | ff_hot | array and sink extracted | tismira |
+| supply_rejection | at most 2 uA/V | 1.22 uA/V | ss_cold | array and sink extracted | tismira |
+| timing | at most 60 cycles | 53 | every corner | array and sink extracted | tismira |
+| supply_current | at most 100 uA | 58.5 uA | tt | array and sink extracted | tismira |
+| startup | at most 5 us | 4.11 us | ss_hot | array and sink extracted | tismira |
+| stability | at least 60 deg | 88.6 deg | ss_hot | array and sink extracted | tismira |
 | model_agreement | at most 1 code | 0 codes | every corner | model against the transistors, array and sink extracted | tismira |
 | logic_bench | no failure | 0 failures | 17 cases | RTL in Icarus | tismira |
 | logic_reset | no unknown output | 0 unknown bits | after reset | RTL in Icarus | tismira |
-| flow_setup | at least 0 ns | 795.8 ns | slow Liberty (ss, -40 C, 1.60 V) | routed, 5% derate | tismira |
-| flow_hold | at least 0 ns | 0.184 ns | fast Liberty (ff, -40 C, 1.95 V) | routed, 5% derate | tismira |
+| flow_setup | at least 0 ns | 795.7 ns | slow Liberty (ss, -40 C, 1.60 V) | routed, 5% derate | tismira |
+| flow_hold | at least 0 ns | 0.178 ns | fast Liberty (ff, -40 C, 1.95 V) | routed, 5% derate | tismira |
 | flow_route | no violation | 0 | | routed | tismira |
 | accuracy_1pct (stretch) | at most 1 % | 0.51 % | ff_hot | array and sink extracted | tismira |
 | noise (stretch, from .noise) | below 20 nA | 8.87 nA | ff_hot | array and sink extracted | tismira |
-| spread_before_trim (reported) | none | 1.32 to 1.50 % | the four corners | array and sink extracted | tismira |
-| spread_before_trim_mismatch (reported) | none | 1.26 to 6.21 % | tt, 12 samples | array and sink extracted | tismira |
+| spread_before_trim (reported) | none | 1.28 to 1.38 % | the four corners | array and sink extracted | tismira |
+| spread_before_trim_mismatch (reported) | none | 1.54 to 5.61 % | tt, 12 samples | array and sink extracted | tismira |
+| done_settled (project row) | at most 1 % | 0.24 % | ss_cold | array and sink extracted | tismira |
+| compliance_mismatch (project row) | at most 1 % | 0.43 % | ss_cold, sample 4 of 12 | array and sink extracted | tismira |
 | startup_pin_voltage (project row) | at least 0 V | 0.37 V | ss_cold | array and sink extracted | tismira |
-| drift (project row) | at most 1 % | 0.13 % | ss_hot | array and sink extracted | tismira |
-| sense_in_rails (project row) | at least -0.05 V | -0.013 V | ff_hot | array and sink extracted | tismira |
-| stack_headroom (tismira_array) | at most 0.47 V | 0.31 V | ff_hot | array extracted | tismira_array |
+| drift (project row) | at most 1 % | 0.11 % | ff_hot | array and sink extracted | tismira |
+| sense_in_rails (project row) | at least -0.05 V | -0.012 V | ff_hot | array and sink extracted | tismira |
+| stack_headroom (tismira_array) | at most 0.47 V | 0.30 V | ff_hot | array extracted | tismira_array |
 | sink_ratio_mismatch (tismira_refsink) | sigma at most 0.25 % | 0.215 % | tt, 12 samples | sink extracted | tismira_refsink |
 
 The supply current counts the branches that flow into the park load during calibration as the
-IP's own draw, and subtracts only what the output pins deliver at each instant. The drift row
+IP's own draw, and subtracts only what the output pins deliver at each instant. At tt it is
+96.2 uA over calibration and 20.7 uA after done, weighted equally to 58.5 uA. done_settled is the
+largest deviation of any output's 100 ns mean from its final value, from done rising to 20 us
+later, and is 0.15, 0.24, 0.14 and 0.13% at tt, ss_cold, ss_hot and ff_hot, because done waits two
+cycles after cal falls and the outputs' dip of about 9% as the sink switches off is over by then.
+compliance_mismatch holds compliance over the 12 samples at ss_cold (0.30 to 0.43%), because a
+shared bias device's mismatch moves every output's margin together. Before the vbpc cascode
+replica and the mirror and vbnc replicas were sized for matching it read 0.32 to 0.87% there
+(`signoff sim signoff/tismira.toml compliance --corner ss_cold --samples 12`, outside CI). The
+startup_pin_voltage row holds the iref pin below the lower of the corner's supply and the 1.95 V
+rating of the oxides on it. The pin may stand above the instantaneous vdd while the supply ramps
+(0.67 to 0.77 V above it with vdd at 0 V and iref flowing), because nothing on it has a junction to
+vdd. The drift row
 trims each output at its corner's temperature and runs it at the other end of -20 to 100 C;
 before the vbp diode was made a scaled copy of one branch, a branch moved -3.7% and +2.9% at tt.
 
@@ -76,22 +94,22 @@ Each bench also ran once at the crossings of the ranges (fast devices at 100 C a
 devices at -20 C and 1.98 V, typical devices with the passives high and low), outside CI; every
 row was met there, and `doc/corners.rst` has the table and the commands.
 
-One calibrate run with the extracted blocks took 161 s at tt and 154 s at ss_cold on one thread,
-within the sign-off run above on this machine with 8 cores (times from the run folders), and
-131 s at ss_cold alone (`signoff sim signoff/tismira.toml calibrate --corner ss_cold --samples 0`,
-2 min 11 s). The sign-off run of `signoff/tismira.toml` took 12 min 27 s, with the model bench, the logic
-bench, the flow and the three faults of its own, and ended SIGNOFF PASS. The rows that are not
-met, and the parts of the specification that are not built yet, are listed in `signoff/pending`,
-which CI prints.
+One calibrate run with the extracted blocks took 179 to 192 s on one thread within the sign-off
+run above (times from the run folders), on 8 cores shared with other work. `.ci/run` on the fresh
+clone took 18 min 37 s, of which the rows of `signoff/tismira.toml` took 1006 s and its three
+faults 32 s. The rows that are not met, and the parts of the specification and the architecture
+that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-The plot below is that calibrate run at ss_cold, with the array and the sink extracted (made by
-`scripts/waveform.py ss_cold build/run/cal_ss_cold` after the `signoff sim` command above with
-`--out build/run/cal_ss_cold`). The sense node is held at vss until the first branch is steered
-onto it at 7.5 us. At each evaluate cycle sense leaves the trip point, up when the branch is
-above the sink and down when it is below, and the autozero cycle brings it back. The four
-handovers show as the steps of sel and park at 18.5, 29.5 and 40.5 us, done rises at cycle 51
-(52.5 us), and the outputs settle at 20.10 uA with code 15, after a sag to 18.3 uA as cal falls
-(the vbnc kick of the pending list).
+The plot below is a calibrate run at ss_cold with done at cycle 53, with the array and the sink
+extracted and the bias generator before its resize for matching (made by `scripts/waveform.py
+ss_cold build/run/cal_ss_cold` after `signoff sim signoff/tismira.toml calibrate --corner ss_cold
+--samples 0 --out build/run/cal_ss_cold`). The sense node is held at vss until the first branch is
+steered onto it at 7.5 us. At each evaluate cycle sense leaves the trip point, up when the branch
+is above the sink and down when it is below, and the autozero cycle brings it back. The four
+handovers show as the steps of sel and park at 18.5, 29.5 and 40.5 us. cal falls at cycle 51
+(52.5 us), and the outputs sag to about 18.1 uA as the sink switches off and its mirror's gate
+charge pulls the iref node. done rises at cycle 53 (54.5 us), when they have settled at 20.10 uA
+with code 15.
 
 ![Calibrate run at ss_cold](doc/calibrate_ss_cold.png)
 
@@ -111,10 +129,10 @@ runs the model bench at each corner and writes `doc/yield.rst`:
 
 | Corner | Model codes | Transistor codes | Yield over 10,000 draws | Worst draw | 15 to 16 step, 3 sigma |
 |---|---|---|---|---|---|
-| tt | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.161 % | 0.380 LSB |
-| ss_cold | 15 15 15 15 | 15 15 15 15 | 100.00 % | 1.218 % | 0.411 LSB |
-| ss_hot | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.132 % | 0.329 LSB |
-| ff_hot | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.033 % | 0.335 LSB |
+| tt | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.125 % | 0.387 LSB |
+| ss_cold | 15 15 15 15 | 15 15 15 15 | 100.00 % | 1.240 % | 0.421 LSB |
+| ss_hot | 15 15 15 15 | 15 15 15 15 | 100.00 % | 1.076 % | 0.330 LSB |
+| ff_hot | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.024 % | 0.341 LSB |
 
 The yield, the worst draw and the step come from the model alone. The step at ss_cold misses
 the array's budget of 0.4 LSB and stands in the pending list.
@@ -122,25 +140,24 @@ the array's budget of 0.4 LSB and stands in the pending list.
 The sequencer's testbench (`benches/logic/tismira_cal_tb.sv`) runs 17 cases around a seeded
 behavioural model of the branches, in which the comparator's answer is unknown unless exactly
 one branch is on sense with the autozero open. It checks the final codes against an ideal
-search, done at cycle 51, the codes stable from deliver on, every branch connected to sense or
+search, done at cycle 53 with cal low from cycle 51, the codes stable from deliver on, every branch connected to sense or
 park before deliver, a second reset pulse, en low mid-search, the comparator stuck high and low,
 and two runs without a reference. The reset test starts with every input unknown and counts the
 outputs that are unknown or floating after reset. `flow/run.sh` takes the sequencer through
 OpenROAD-flow-scripts on sky130_fd_sc_hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty, a 5% derate and a 1 MHz clock. The kit has no Liberty at 1.98 V, so the fast
 corner stops 30 mV short of the highest supply. In the sign-off run the flow took
-110 s and routed with no DRC violation, unrouted net or antenna violation. The setup slack is
-795.8 ns at the slow corner and 798.8 ns at the fast one, and the hold slack 0.823 ns and
-0.184 ns (per corner from `signoff sim signoff/tismira.toml flow`, which gives the same worst
-figures).
+163 s and routed with no DRC violation, unrouted net or antenna violation. The setup slack is
+795.7 ns at the slow corner and 798.5 ns at the fast one, and the hold slack 0.566 ns and
+0.178 ns (per corner from a run of `flow/run.sh` alone, which gives the same worst figures).
 
 The planted faults of `signoff/tismira.toml` and their catches:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| bypass_vbpc_to_vss | the vbpc bypass capacitor's plate on vss instead of vdd | supply_rejection |
-| trim_row_wrong_bit | a trim row drawn and written with bit 3 where bit 4 belongs, so bit 4 has 12 units and bit 3 has 12; LVS matches and calibration still lands near 20 uA, at codes 4 higher | model_agreement |
-| cal_decision_sign | the sequencer clears a bit when the branch is below the sink | logic_bench |
+| bypass_vbpc_to_vss | the vbpc bypass capacitor's plate on vss instead of vdd | supply_rejection (11.4 uA/V at ss_cold) |
+| trim_row_wrong_bit | a trim row drawn and written with bit 3 where bit 4 belongs, so bit 4 has 12 units and bit 3 has 12; LVS matches and calibration still lands near 20 uA, at codes 4 higher | model_agreement (4 codes at every corner) |
+| cal_decision_sign | the sequencer clears a bit when the branch is below the sink | logic_bench (32 failures) |
 | sink_cascode_via_missing (tismira_refsink) | a missing via on the sink's cascode | LVS of the drawn sink |
 
 ## Layout
@@ -172,7 +189,9 @@ make check         # builds everything, runs the project's tests and the sign-of
 cycle of done (`cycles`), the worst error and the supply current.
 
 Longer runs stay outside CI and are make targets: `make yield` (the model at the four corners,
-into `doc/yield.rst`, about a minute), `make mismatch` (the Avt figures), `make datasheet` and
+into `doc/yield.rst`, about a minute), `make quiet-supply` (the whole circuit at ss_cold with the
+supply aggressor off, three seeds of 14 samples, about 40 minutes on two cores, recorded in
+`doc/corners.rst`), `make mismatch` (the Avt figures), `make datasheet` and
 `make datasheet-model` (the datasheet's curves, about 8 minutes), `make logic` and `make flow`
 (the sequencer's testbenches and flow alone).
 

@@ -5,8 +5,9 @@ Tismira is a self-calibrating bias current distributor in SKY130 with 1.8 V devi
 accelerator die. A wide-swing cascode bias generator sets every mirror just beyond the edge of
 saturation. At power-up a sequencer compares each output in turn with a 1:2 copy of the
 reference and sets its own 5-bit trim code by successive approximation, so that each output lands
-within 2.5% of 20 uA while the shared supply carries digital switching noise. The outputs stay
-within 1% from 0.3 V to vdd - 0.5 V.
+within 2.5% of 20 uA while the shared supply carries digital switching noise. done rises two
+cycles after the calibration circuits switch off, once every output has settled, and the outputs
+stay within 1% from 0.3 V to vdd - 0.5 V.
 
 Every figure below names the run that made it, and says whether it comes from the schematic,
 from the extracted layout or from the model. In every transistor run quoted here the output array
@@ -39,7 +40,7 @@ from the model, except in the section of that name and the row model_agreement.
 | rst_n | digital in | reset, active low, calibration starts when it rises | 0 to vdd |
 | en | digital in | low powers the analog down, shunts iref to vss and holds the logic in reset | 0 to vdd |
 | out0 to out3 | analog out | 20 uA sourced each | loads from 0.3 V to vdd - 0.5 V |
-| done | digital out | high once the four codes are stored and the outputs deliver | 0 to vdd, kit buffer |
+| done | digital out | high once the four codes are stored and every output is within 1% of its final value | 0 to vdd, kit buffer |
 | code0 to code3 | digital out | the stored 5-bit trim codes (code0_0 to code3_4) | 0 to vdd, kit buffers |
 
 The iref pin voltage is the mean over the last 10 us of the calibrate run at tt described under
@@ -57,11 +58,14 @@ calibrate run at tt, in which rst_n rises at 2.2 us.
 | 7 to 16 | five decisions from bit 4 to bit 0, two clocks each (trial bit and autozero, then evaluate). A bit is cleared when the branch reads above the sink. | 8.5 to 18.5 us |
 | 17 to 49 | branches 1 to 3 alike, eleven cycles each | 18.5 to 51.5 us |
 | 50 | output cascodes close and the half-LSB legs turn on | 51.5 us |
-| 51 | done rises, calibration cascodes open, comparator and sink switch off | 52.5 us |
+| 51 | calibration cascodes open, comparator and sink switch off (cal falls) | 52.5 us |
+| 53 | done rises | 54.5 us |
 
-A second rst_n pulse restarts the search from code 16.
+A second rst_n pulse restarts the search from code 16. done waits two cycles after cal falls
+because switching the sink off drops its mirror into triode, and the gate charge that this pulls
+from the iref node dips every output for about a microsecond (see "Outputs at done").
 
-The sequencer passes a self-checking testbench of 17 cases in Icarus (`benches/logic/`), with a
+The sequencer passes a self-checking testbench of 17 cases in Icarus, which checks done at cycle 53, (`benches/logic/`), with a
 seeded behavioural model of the branches, the comparator stuck high and low and two runs without
 a reference, and a reset test that finds no unknown or floating output after reset. Through
 OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/run.sh`, 110 s in the sign-off run) it routes
@@ -72,9 +76,11 @@ at the slow Liberty (ss, -40 C, 1.60 V) and its worst hold slack 0.184 ns at the
 ## Electrical characteristics
 
 The table gives each row of the specification and the project's own rows from a sign-off run
-of `signoff/tismira.toml` on this design (`signoff run`, 12 min 27 s on 8 cores, SIGNOFF PASS,
-figures in `build/signoff/tismira/spec/values.csv`). Typical is the tt figure, or the mean of the
-12 fixed-seed mismatch samples at tt for the mismatch rows. Each entry in the netlist column was
+of `signoff/tismira.toml` on this design (`signoff run` within `.ci/run` on a fresh clone, which
+took 18 min 37 s on 8 cores and ended SIGNOFF PASS, figures in
+`build/signoff/tismira/spec/values.csv`). Typical is the tt figure, or the mean of the 12
+fixed-seed mismatch samples for the mismatch rows (at tt, and at ss_cold for
+compliance_mismatch). Each entry in the netlist column was
 read from the cells of the bench's run folders in that run. The `values.csv` file itself marks
 every transistor figure "schematic", because part of each netlist is still schematic, and so
 does not tell the extracted blocks apart. The logic and flow rows are single runs that the
@@ -83,32 +89,34 @@ table`.
 
 | Row | Unit | Limit | Minimum | Typical | Maximum | Over | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_typical | % | at most 2.5 | 0.4253 | 0.4253 | 0.4253 | tt | array and sink extracted |
-| accuracy | % | at most 2.5 | 0.363 | 0.4253 | 0.5085 | the four corners | array and sink extracted |
-| accuracy_mismatch | % | at most 2.5 | 0.2081 | 0.4997 (mean) | 0.8622 | 12 samples at tt | array and sink extracted |
+| function_typical | % | at most 2.5 | 0.5074 | 0.5074 | 0.5074 | tt | array and sink extracted |
+| accuracy | % | at most 2.5 | 0.3149 | 0.5074 | 0.5088 | the four corners | array and sink extracted |
+| accuracy_mismatch | % | at most 2.5 | 0.1803 | 0.5029 (mean) | 0.8236 | 12 samples at tt | array and sink extracted |
 | trim_low | code | at least 1 | 14 | 14 | 15 | the four corners | array and sink extracted |
 | trim_high | code | at most 30 | 14 | 14 | 15 | the four corners | array and sink extracted |
-| trim_low_mismatch | code | at least 1 | 10 | 14.17 (mean) | 17 | 12 samples at tt | array and sink extracted |
-| trim_high_mismatch | code | at most 30 | 12 | 16 (mean) | 20 | 12 samples at tt | array and sink extracted |
-| compliance | % | at most 1 | 0.3423 | 0.5223 | 0.6114 | the four corners | array and sink extracted |
-| supply_rejection | uA/V | at most 2 | 0.7386 | 0.8701 | 1.273 | the four corners | array and sink extracted |
-| timing | cycles | at most 60 | 51 | 51 | 51 | the four corners | array and sink extracted |
-| supply_current | uA | at most 100 | 59.86 | 59.86 | 59.86 | tt | array and sink extracted |
-| startup | us | at most 5 | 3.07 | 3.537 | 4.048 | the four corners | array and sink extracted |
-| stability | deg | at least 60 | 88.42 | 89.12 | 94.38 | the four corners | array and sink extracted |
+| trim_low_mismatch | code | at least 1 | 10 | 14 (mean) | 18 | 12 samples at tt | array and sink extracted |
+| trim_high_mismatch | code | at most 30 | 13 | 16.75 (mean) | 20 | 12 samples at tt | array and sink extracted |
+| compliance | % | at most 1 | 0.3316 | 0.4116 | 0.4669 | the four corners | array and sink extracted |
+| supply_rejection | uA/V | at most 2 | 0.6933 | 0.8183 | 1.217 | the four corners | array and sink extracted |
+| timing | cycles | at most 60 | 53 | 53 | 53 | the four corners | array and sink extracted |
+| supply_current | uA | at most 100 | 58.46 | 58.46 | 58.46 | tt | array and sink extracted |
+| startup | us | at most 5 | 2.877 | 3.571 | 4.109 | the four corners | array and sink extracted |
+| stability | deg | at least 60 | 88.61 | 89.12 | 93.22 | the four corners | array and sink extracted |
 | model_agreement | code | at most 1 | 0 | 0 | 0 | the four corners | model against the transistors, array and sink extracted |
 | logic_bench |  | at most 0 | 0 | 0 | 0 | one run | RTL in Icarus |
 | logic_reset |  | at most 0 | 0 | 0 | 0 | one run | RTL in Icarus |
-| flow_setup | ns | at least 0 | 795.8 | 795.8 | 795.8 | one run | routed sequencer, OpenROAD |
-| flow_hold | ns | at least 0 | 0.1841 | 0.1841 | 0.1841 | one run | routed sequencer, OpenROAD |
+| flow_setup | ns | at least 0 | 795.7 | 795.7 | 795.7 | one run | routed sequencer, OpenROAD |
+| flow_hold | ns | at least 0 | 0.1781 | 0.1781 | 0.1781 | one run | routed sequencer, OpenROAD |
 | flow_route |  | at most 0 | 0 | 0 | 0 | one run | routed sequencer, OpenROAD |
-| accuracy_1pct | % | at most 1 | 0.363 | 0.4253 | 0.5085 | the four corners | array and sink extracted |
-| noise | nA | at most 20 | 8.315 | 8.57 | 8.874 | the four corners | array and sink extracted |
-| spread_before_trim | % | none | 1.32 | 1.449 | 1.501 | the four corners | array and sink extracted |
-| spread_before_trim_mismatch | % | none | 1.256 | 2.547 (mean) | 6.213 | 12 samples at tt | array and sink extracted |
-| startup_pin_voltage | V | at least 0 | 0.3682 | 0.7368 | 1.128 | the four corners | array and sink extracted |
-| drift | % | at most 1 | 0.00853 | 0.04278 | 0.1327 | the four corners | array and sink extracted |
-| sense_in_rails | V | at least -0.05 | -0.01268 | -0.009049 | -0.009049 | the four corners | array and sink extracted |
+| accuracy_1pct | % | at most 1 | 0.3149 | 0.5074 | 0.5088 | the four corners | array and sink extracted |
+| noise | nA | at most 20 | 8.331 | 8.572 | 8.875 | the four corners | array and sink extracted |
+| spread_before_trim | % | none | 1.276 | 1.377 | 1.377 | the four corners | array and sink extracted |
+| spread_before_trim_mismatch | % | none | 1.538 | 2.765 (mean) | 5.608 | 12 samples at tt | array and sink extracted |
+| startup_pin_voltage | V | at least 0 | 0.3681 | 0.7368 | 1.098 | the four corners | array and sink extracted |
+| drift | % | at most 1 | 0.02095 | 0.03738 | 0.1102 | the four corners | array and sink extracted |
+| done_settled | % | at most 1 | 0.1308 | 0.1537 | 0.2366 | the four corners | array and sink extracted |
+| compliance_mismatch | % | at most 1 | 0.3014 | 0.3729 (mean) | 0.4292 | 12 samples at ss_cold | array and sink extracted |
+| sense_in_rails | V | at least -0.05 | -0.01182 | -0.008409 | -0.008409 | the four corners | array and sink extracted |
 
 ## Curves
 
@@ -123,26 +131,26 @@ at the same corner.
 ![Output current against output voltage](datasheet_compliance.png)
 
 Each output is trimmed by a DC trim search and then swept from 0.3 V to vdd - 0.5 V. The largest
-move is 0.61% at ff_hot (0.52% at tt, 0.49% at ss_cold, 0.34% at ss_hot), with codes 14 at tt,
-ss_hot and ff_hot and 15 at ss_cold. At 0.6 V the outputs give 19.91 uA at tt and 20.10 uA at
-ss_cold. Made by the compliance bench of `build/datasheet/corners` at the four corners.
+move is 0.47% at ff_hot (0.41% at tt, 0.38% at ss_cold, 0.33% at ss_hot), with codes 14 at tt and
+ff_hot and 15 at ss_cold and ss_hot. Before the shared bias devices were sized for matching the
+moves were 0.52, 0.49, 0.34 and 0.61%. Over the 12 fixed-seed mismatch samples at ss_cold the
+largest move is 0.30 to 0.43% (row compliance_mismatch in the sign-off run), against 0.32 to 0.87%
+before the resize. Made by the compliance bench of `build/datasheet/corners` at the four corners.
 
 ### Supply rejection against frequency
 
 ![Supply rejection against frequency](datasheet_supply.png)
 
-With every code at 15, each output changes by 0.42 to 0.76 uA per volt of vdd at low frequency.
-The change peaks near 0.9 MHz (0.7 MHz at ss_hot), at 1.27 uA/V at ss_cold, the worst corner,
-against the limit of 2 uA/V. At
-10 MHz it is 0.66 to 1.02 uA/V. Made by the supply bench of `build/datasheet/corners`.
+With every code at 15 the worst change of an output from DC to 10 MHz is 0.82 uA/V at tt,
+1.22 uA/V at ss_cold, the worst corner, 0.75 uA/V at ss_hot and 0.69 uA/V at ff_hot, against the
+limit of 2 uA/V. It peaks near 1 MHz. Made by the supply bench of `build/datasheet/corners`.
 
 ### Output current against temperature
 
 ![Output current against temperature](datasheet_temperature.png)
 
 The outputs are trimmed at 27 C by a DC trim search at tt (code 14) and then swept from -20 to
-100 C with the codes held. They give 19.906 uA at -20 C, 19.915 uA at 27 C and 19.913 uA at
-100 C, so the largest move from the trimmed value is 0.043%. Made by the temperature bench of
+100 C with the codes held. The largest move from the trimmed value is 0.037%. Made by the temperature bench of
 `build/datasheet/tt` (`benches/temperature.sp`).
 
 ### Calibration waveform
@@ -150,25 +158,26 @@ The outputs are trimmed at 27 C by a DC trim search at tt (code 14) and then swe
 ![Calibrate run at ss_cold](calibrate_ss_cold.png)
 
 The whole circuit at ss_cold, from the run `signoff sim signoff/tismira.toml calibrate --corner
-ss_cold --samples 0 --out build/run/cal_ss_cold`, plotted by `scripts/waveform.py`. The sense node
+ss_cold --samples 0 --out build/run/cal_ss_cold` with done at cycle 53 and the bias generator
+before its resize for matching, plotted by `scripts/waveform.py`. The sense node
 leaves the trip point at each evaluate cycle, up when the branch is above the sink and down when
-it is below, and the autozero cycle brings it back. Done rises at cycle 51, and the outputs settle
-at 20.10 uA with code 15.
+it is below, and the autozero cycle brings it back. cal falls at cycle 51, done rises at cycle 53
+(54.5 us), and the outputs settle at 20.10 uA with code 15.
 
 ### Outputs at done
 
 ![Outputs at done](datasheet_turn_on.png)
 
 In cycle 50 the output cascodes close while the calibration cascodes still conduct, so each
-branch is shared between its pin and the park load, and every output gives 10.06 uA. When done
-rises, cal falls and the outputs step to 20 uA. They sag to 18.09 uA (9.2% low) about 0.3 us
-later, as the sink switches off and kicks vbnc (an open item of the sign-off), are within 1% of their final value 1.09 us
-after done and within 0.5% after 1.21 us. Each figure is taken on the output current averaged
-over the 100 ns before each point, because the aggressor's edges reach the pins through their
-capacitance as spikes that carry no net charge. After that the 50 mV supply steps of the
-aggressor still move the outputs by up to 0.2%. A block that needs its bias within 1% should
-therefore wait about 2 us (two clock cycles) after done. Made by the rerun of the calibrate deck
-of `build/datasheet/tt` with more nodes saved (`scripts/datasheet.py calibrate`).
+branch is shared between its pin and the park load, and every output gives 10.03 uA. When cal
+falls at cycle 51 the outputs step to 20 uA, then sag to 18.10 uA (9% low) as the sink switches
+off and its mirror's gate charge pulls the iref node. They are within 1% of their final value
+1.12 us after cal falls and within 0.5% after 1.23 us. done rises 2 us after cal falls, and from
+then on no 100 ns mean of an output leaves its final value by more than 0.15% (done_settled at
+tt). Each figure is taken on the output current averaged over 100 ns, because the aggressor's
+edges reach the pins through their capacitance as spikes that carry no net charge, and what is
+left after done is the 50 mV supply steps of the aggressor. Made by the rerun of the calibrate
+deck of `build/datasheet/tt` with more nodes saved (`scripts/datasheet.py calibrate`).
 
 ### Model
 
@@ -183,15 +192,15 @@ extracted array and sink, and the comparator at each corner.
 
 | Corner | Codes | Draws within 2.5% on every branch | Worst error |
 |---|---|---|---|
-| tt | 7 to 22 | 100.00% | 1.16% |
-| ss_cold | 7 to 23 | 100.00% | 1.22% |
-| ss_hot | 8 to 21 | 100.00% | 1.13% |
-| ff_hot | 8 to 22 | 100.00% | 1.03% |
+| tt | 7 to 23 | 100.00% | 1.13% |
+| ss_cold | 7 to 23 | 100.00% | 1.24% |
+| ss_hot | 8 to 21 | 100.00% | 1.08% |
+| ff_hot | 8 to 22 | 100.00% | 1.02% |
 
-Every code stays well inside 1 to 30, and the worst branch over 40,000 is 1.22% from 20 uA. The
-same runs print code_error = 0 at each corner: the model's final codes (14 at tt, ss_hot and
-ff_hot, 15 at ss_cold) equal those of a DC trim search on the transistors. Three sigma of the 15
-to 16 step, where bit 4 replaces bits 3 to 0, is 0.38 LSB at tt and 0.41 LSB at ss_cold in the
+Every code stays well inside 1 to 30, and the worst branch over 40,000 is 1.24% from 20 uA. The
+same runs print code_error = 0 at each corner: the model's final codes (14 at tt and ff_hot, 15
+at ss_cold and ss_hot) equal those of a DC trim search on the transistors. Three sigma of the 15
+to 16 step, where bit 4 replaces bits 3 to 0, is 0.39 LSB at tt and 0.42 LSB at ss_cold in the
 model, against the array's budget of 0.4 LSB.
 
 ### Drawn core
@@ -214,14 +223,17 @@ follow it.
 
 | Phase | Mean supply current at tt |
 |---|---|
-| settle (2.2 to 7.5 us) | 85.97 uA |
-| search (7.5 to 52.5 us) | 100.64 uA |
-| after done (52.5 to 72.5 us) | 20.63 uA |
-| calibration and after done, weighted equally (row supply_current) | 59.86 uA |
+| settle (2.2 to 7.5 us) | 87.13 uA |
+| search (7.5 to 54.5 us) | 97.25 uA |
+| calibration, settle and search together (2.2 to 54.5 us) | 96.23 uA |
+| after done (54.5 to 74.5 us) | 20.69 uA |
+| calibration and after done, weighted equally (row supply_current) | 58.46 uA |
 
 During the search the branches flow into the park load and the comparator is on, so they count as
-the IP's own draw. After done the comparator and the sink are off. Made by the calibrate bench of `build/datasheet/tt`, which prints these figures as
-`idd_settle_ua`, `idd_search_ua` and `idd_done_ua`.
+the IP's own draw. The two cycles between cal falling and done count as calibration, with the
+comparator and the sink already off. After done only the bias generator, the logic and the drivers
+draw current. Made by the calibrate bench of `build/datasheet/tt`, which prints these figures as
+`idd_settle_ua`, `idd_search_ua`, `idd_cal_ua`, `idd_done_ua` and `idd_ua`.
 
 ## Behaviour without iref
 
@@ -230,19 +242,19 @@ its 100 Mohm and 5 pF left on the pin (`scripts/datasheet.py calibrate`, whole c
 
 ![Calibrate run without iref](datasheet_no_iref.png)
 
-- The sequence ends as usual. Done rises at 52.5 us, at cycle 51, exactly as with the reference.
+- The sequence ends as usual. done rises at 54.5 us, at cycle 53, exactly as with the reference.
 - Every code ends at 0. Each of the twenty decisions cleared its bit, as when a branch reads above
   the sink.
-- The iref pin stays at -0.5 mV and vbp sits at vdd (1.80 V). The PMOS mirrors and the
+- The iref pin stays at -0.5 mV and vbp sits at vdd (1.79 V with the aggressor). The PMOS mirrors and the
   comparator's load, which vbp biases, are therefore off, and so is the sink, which copies the
   current at the iref pin.
-- The outputs deliver nothing. Their mean over the last 10 us is between -9 and -6 pA, and the
-  aggressor's coupling moves their 100 ns mean by less than 8 nA either way.
-- The sense node is held at vss until the handover and then creeps up by leakage to 0.03, 0.07,
+- The outputs deliver nothing. Their mean over the last 10 us is between 45 and 48 pA, and no 100 ns
+  mean after done falls below -8 nA.
+- The sense node is held at vss until the handover and then creeps up by leakage to 0.04, 0.07,
   0.10 and 0.12 V at the end of the four branches' searches, far below the comparator's trip point.
-  It never leaves the rails (lowest -5 mV).
-- The supply current less the outputs is below 0.05 uA in every phase (-0.02 uA settling,
-  0.03 uA searching and 0.01 uA after done, the aggressor included).
+  It never leaves the rails (lowest -4 mV).
+- The supply current less the outputs is below 0.05 uA (0.03 uA over calibration and 0.02 uA
+  weighted with the steady state, the aggressor included).
 
 A part without its reference therefore raises done with every code at 0 and delivers no current.
 Code 0 is outside the trim range of a working part (1 to 30), so a system that reads the codes can
@@ -258,5 +270,5 @@ tell this case apart.
 | plots | `build/venv/bin/python scripts/datasheet.py curves` | 3 s |
 | model plots, from the draws of `make yield` | `build/venv/bin/python scripts/datasheet.py model` (`make datasheet-model`) | 2 s |
 
-`make datasheet` runs the first four in 8 min 17 s on a machine of 8 cores shared with other work, one
+`make datasheet` runs the first four in 8 min 29 s on a machine of 8 cores shared with other work, one
 thread a run and at most two runs at once.
