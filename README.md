@@ -100,16 +100,15 @@ clone took 18 min 37 s, of which the rows of `signoff/tismira.toml` took 1006 s 
 faults 32 s. The rows that are not met, and the parts of the specification and the architecture
 that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-The plot below is a calibrate run at ss_cold with done at cycle 53, with the array and the sink
-extracted and the bias generator before its resize for matching (made by `scripts/waveform.py
-ss_cold build/run/cal_ss_cold` after `signoff sim signoff/tismira.toml calibrate --corner ss_cold
---samples 0 --out build/run/cal_ss_cold`). The sense node is held at vss until the first branch is
+The plot below is the calibrate run at ss_cold of that sign-off run, with the array and the sink
+extracted (made by `scripts/waveform.py ss_cold build/signoff/tismira`, which reruns the run
+folder's deck with more nodes saved). The sense node is held at vss until the first branch is
 steered onto it at 7.5 us. At each evaluate cycle sense leaves the trip point, up when the branch
 is above the sink and down when it is below, and the autozero cycle brings it back. The four
 handovers show as the steps of sel and park at 18.5, 29.5 and 40.5 us. cal falls at cycle 51
-(52.5 us), and the outputs sag to about 18.1 uA as the sink switches off and its mirror's gate
-charge pulls the iref node. done rises at cycle 53 (54.5 us), when they have settled at 20.10 uA
-with code 15.
+(52.5 us), and the outputs step from half their current to 20 uA and dip as the sink switches
+off and its mirror's gate charge pulls the iref node. done rises at cycle 53 (54.5 us), when they
+have settled at 20.06 uA with code 15.
 
 ![Calibrate run at ss_cold](doc/calibrate_ss_cold.png)
 

@@ -157,12 +157,11 @@ The outputs are trimmed at 27 C by a DC trim search at tt (code 14) and then swe
 
 ![Calibrate run at ss_cold](calibrate_ss_cold.png)
 
-The whole circuit at ss_cold, from the run `signoff sim signoff/tismira.toml calibrate --corner
-ss_cold --samples 0 --out build/run/cal_ss_cold` with done at cycle 53 and the bias generator
-before its resize for matching, plotted by `scripts/waveform.py`. The sense node
+The whole circuit at ss_cold, from the calibrate run of the sign-off run above, rerun with more
+nodes saved and plotted by `scripts/waveform.py ss_cold build/signoff/tismira`. The sense node
 leaves the trip point at each evaluate cycle, up when the branch is above the sink and down when
 it is below, and the autozero cycle brings it back. cal falls at cycle 51, done rises at cycle 53
-(54.5 us), and the outputs settle at 20.10 uA with code 15.
+(54.5 us), and the outputs settle at 20.06 uA with code 15.
 
 ### Outputs at done
 
