@@ -8,18 +8,18 @@ XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * Each device from here to the vbnc replica alone sets a margin of all four branches, which
 * calibration cannot see. The figures beside them are the largest move of any margin that 3 sigma
 * of the device's threshold makes at the four corners, against a quarter of that margin.
-XMF1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=14 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19 $ 10 uA, a copy of the reference for half a branch; 4 mV of margin per mV, 3 sigma 1.8 mV against 13 mV
-XMF2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ 5 uA, L=7 tracks the reference within 1% and keeps its gate-drain capacitance off the pin; 3.9 mV per mV, 3 sigma 5 mV against 16 mV
+XMF1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=14 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19 $ 10 uA, a copy of the reference for half a branch; 3.9 mV of margin per mV, 3 sigma 1.7 mV against 12.5 mV
+XMF2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ 5 uA, L=7 tracks the reference within 1% and keeps its gate-drain capacitance off the pin; 3.9 mV per mV, 3 sigma 4.8 mV against 16 mV
 
 * VBP LOW-VOLTAGE CASCODE DIODE
 * The diode is half a branch, two fingers of the main mirror and nine trim units, so that it holds
 * the branch's own mix of L=1 and L=5 devices and a trimmed output keeps its value over temperature.
 * Nine units rather than eight put the codes near 15, because the feeder, with its drain at vbp,
 * runs about 3% above the reference.
-XMP1_0 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ main mirror finger; 2.1 mV of sink margin per mV through vbnc, 3 sigma 11.7 mV against 13.6 mV
+XMP1_0 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ main mirror finger; 2 mV of sink margin per mV through vbnc, 3 sigma 11.1 mV against 12.5 mV
 XMP1_1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
-XMP1_U p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ nine W=2 L=5 trim units; 3 sigma 1.8 mV moves the calibration cascode 21 mV against 123 mV
-XMP2 vbp vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA/um like the array cascodes; 3 sigma 15.5 mV moves the calibration cascode 28 mV against 123 mV
+XMP1_U p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ nine W=2 L=5 trim units; 3 sigma 1.8 mV moves the calibration cascode 21 mV against 117 mV
+XMP2 vbp vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA/um like the array cascodes; 3 sigma 15.5 mV moves the calibration cascode 26 mV against 117 mV
 
 * VBPC REPLICA
 * The mirror replica has the diode's mix at about 0.87 of its density, so its drain sits just
@@ -40,18 +40,17 @@ XMP4_4 p4_5 vbpc p4_4 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392
 XMP4_5 vbpc vbpc p4_5 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * VBNC REPLICA
-* A quarter branch, 5.2 uA. vbnc moves the sink and reference diode margins by about 4 mV for each
+* A quarter branch, 5.2 uA. vbnc moves the sink and reference diode margins by 2 to 4 mV for each
 * mV of this replica's threshold, so its L=1 part is four groups of three fingers in series. The
-* stack carries less current for its area than one finger deep in saturation and drifts against the
-* diode with temperature, so twelve units rather than four take up the rest, which keeps the outputs
-* within 0.11% over -20 to 100 C.
-XMP5_S0 p5_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16 $ W=9.5 fingers; SENS5S
+* stack, deep in saturation, drifts against the diode with temperature, so twelve units rather
+* than four carry the rest of the current, which keeps the output drift near its old value.
+XMP5_S0 p5_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16 $ W=9.5 fingers; 2.5 mV of margin per mV, 3 sigma 4.3 mV against 12.5 mV
 XMP5_S1 p5_2 vbp p5_1 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
 XMP5_S2 p5_3 vbp p5_2 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
 XMP5_S3 vbnc vbp p5_3 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
-XMP5_U vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77 $ twelve units; SENS5U
-XMN4 vbnc vbnc n3 vss sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 2.8 uA/um against 0.5 in the reference cascode; 0.8 mV per mV, 3 sigma 6 mV against 12.6 mV
-XMN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=23.5 l=14 nf=5 ad=4.089 as=4.089 pd=29.94 ps=29.94 $ sets the reference margin; 2.9 mV per mV, 3 sigma 1.7 mV against 13.6 mV
+XMP5_U vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77 $ twelve units; 2 mV per mV, 3 sigma 3.2 mV against 12.5 mV
+XMN4 vbnc vbnc n3 vss sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 2.8 uA/um against 0.5 in the reference cascode; 0.8 mV per mV, 3 sigma 6 mV against 12.5 mV
+XMN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=23.5 l=14 nf=5 ad=4.089 as=4.089 pd=29.94 ps=29.94 $ sets the reference margin; 2.7 mV per mV, 3 sigma 1.6 mV against 12.5 mV
 
 * POWER-DOWN SWITCHES
 XMS1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 for low leakage on the lines when on

@@ -245,7 +245,7 @@ them is the 5 uA range and the model's comparison on mismatch, which are not bui
      - Every device that alone sets a shared line keeps 3 sigma of its threshold, through its
        measured sensitivity, below a quarter of the smallest margin it sets, with the figures
        beside each device. XMP4 is six W=4.8 L=0.25 devices in series (7.2 um2), and the L=1
-       parts of the mirror and vbnc replicas are series stacks of main mirror fingers.
+       parts of the mirror and vbnc replicas are series stacks of L=1 fingers.
      - Project row compliance_mismatch (12 samples at ss_cold, at most 1%, in CI now).
    * - P1
      - The pin's capacitance to vdd does not scale with the range, so 10 fF alone injects

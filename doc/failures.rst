@@ -53,10 +53,12 @@ Bias generator
   shared device of the bias generator, on scratch copies of the compliance deck, gave each one's
   sensitivity in mV of margin per mV, which stands beside the device. XMP4 is now six W=4.8
   L=0.25 devices in series (7.2 um2), which keeps the short-channel threshold of the cascodes.
-  The same runs showed vbnc moving the sink and reference diode margins by about 4 mV per mV of
+  The same runs showed vbnc moving the sink and reference diode margins by 2 to 4 mV per mV of
   its replica's threshold, and the mirror replica moving the mirror margin by about 2 mV per mV,
-  so the L=1 parts of both replicas became series stacks of main mirror fingers, with widths
-  trimmed to put vbpc and vbnc back. Compliance at the four corners went from 0.34 to 0.61% to
+  so the L=1 parts of both replicas became series stacks of L=1 fingers, with widths trimmed to
+  put vbpc and vbnc back. The vbnc stack, deep in saturation, drifted against the vbp diode with
+  temperature, so the vbnc replica carries the rest of its current in twelve W=2 L=5 units rather
+  than four. Compliance at the four corners went from 0.34 to 0.61% to
   0.33 to 0.47% (``make datasheet``, build/datasheet/corners), and over the 12 samples at ss_cold
   to 0.30 to 0.43% (row compliance_mismatch of the sign-off run). The drift row reads 0.02 to
   0.11% in the same sign-off run, against 0.01 to 0.13% before.
