@@ -268,7 +268,11 @@ them is the 5 uA range and the model's comparison on mismatch, which are not bui
        by 0.10 and 0.07 points for a 5 mV shift, against 0.89 points for XMP4's -54 mV.
      - Serious
      - The rule is written on the margin, through each shared device's measured sensitivity
-       (E8).
+       (E8). Measured on the margin at four corners, the mirror replica's L=1 finger (XMP3_0, 3
+       sigma moved the trim unit margin 14.8 mV against a quarter margin of 12.8 mV at ss_cold)
+       and the vbnc replica's (XMP5_0, 27 mV against 13 mV at ff_hot) also failed, though
+       compliance barely saw them, and are now series stacks. The vbp diode's fingers pass at
+       11.1 mV against 12.5 mV.
      - Project row compliance_mismatch (in CI now), and compliance_5u_mismatch with the range.
    * - P4
      - en also starts a calibration, so a range read when rst_n rises misses a change made
