@@ -13,8 +13,9 @@ iref 0 iref 10u
 rref iref 0 100meg
 cref iref 0 5p
 ven en 0 {vdd}
-xbias iref vbnc vbp vbpc en vdd 0 tismira_biasgen
-xsink iref vbnc sink_drain 0 vdd 0 tismira_refsink
+vrange range 0 0
+xbias iref vbnc vbp vbpc en range vdd 0 tismira_biasgen
+xsink iref vbnc sink_drain 0 range vdd 0 tismira_refsink
 vsink_drain sink_drain 0 0.65
 
 * CONTROLS

@@ -31,6 +31,10 @@ vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_source clk 1k
 ven en_source 0 pwl(0 0 2u 0 2.005u {vdd})
 ren en_source en 1k
+* range_5u = 1 selects the 5 uA range.
+.param range_5u=0
+vrange range_source 0 {range_5u * vdd}
+rrange range_source range_5u 1k
 vrst rst_source 0 pwl(0 0 2.2u 0 2.205u {vdd})
 rrst rst_source rst_n 1k
 
@@ -45,7 +49,11 @@ cout2 out2 0 1p
 cout3 out3 0 1p
 cdone done 0 5f
 
-xdut iref clk rst_n en out0 out1 out2 out3 done code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 vdd 0 tismira
+* KLU solves this circuit's matrix about a quarter faster than the default sparse solver, with
+* the same figures.
+.option klu
+
+xdut iref clk rst_n en range_5u out0 out1 out2 out3 done code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 vdd 0 tismira
 
 .control
 set num_threads=1

@@ -12,6 +12,12 @@ iref 0 iref 10u
 rref iref 0 100meg
 cref iref 0 5p
 
+* RANGE
+* range_5u = 1 selects the 5 uA range. The control comes from a buffer on vdd, so it follows vdd.
+.param range_5u=0
+erange range_source 0 vdd 0 {range_5u}
+rrange range_source range 1k
+
 * CONTROLS AFTER CALIBRATION AT CODE 15
 * A high control comes from a buffer on vdd, so it is tied to vdd and follows it.
 ren en vdd 1k
@@ -54,7 +60,7 @@ vout2 out2 0 0.6
 vout3 out3 0 0.6
 ccmp cmp 0 2f
 
-xcore iref en cal deliver az
+xcore iref en cal deliver az range
 + trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 + sel0 sel1 sel2 sel3 park0 park1 park2 park3 cmp out0 out1 out2 out3 vdd 0 tismira_analog

@@ -81,6 +81,12 @@ rtrim33 trim3_3_source trim3_3 1k
 vtrim34 trim3_4_source 0 {vdd}
 rtrim34 trim3_4_source trim3_4 1k
 
+* RANGE
+* range_5u = 1 selects the 5 uA range.
+.param range_5u=0
+vrange range_source 0 {range_5u * vdd}
+rrange range_source range 1k
+
 * OUTPUTS AND LOADS
 vout0 out0 0 0.6
 vout1 out1 0 0.6
@@ -88,7 +94,7 @@ vout2 out2 0 0.6
 vout3 out3 0 0.6
 ccmp cmp 0 2f
 
-xcore iref en cal deliver az
+xcore iref en cal deliver az range
 + trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 + sel0 sel1 sel2 sel3 park0 park1 park2 park3 cmp out0 out1 out2 out3 vdd 0 tismira_analog

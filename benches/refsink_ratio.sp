@@ -19,7 +19,12 @@ vcal cal_source 0 {vdd}
 rcal cal_source cal 1k
 vsense sense 0 0.65
 
-xsink iref vbnc sense cal vdd 0 tismira_refsink
+* range_5u = 1 selects the 5 uA range.
+.param range_5u=0
+vrange range_source 0 {range_5u * vdd}
+rrange range_source range 1k
+
+xsink iref vbnc sense cal range vdd 0 tismira_refsink
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt tismira_biasgen iref vbnc vbp vbpc en vdd vss
+.subckt tismira_biasgen iref vbnc vbp vbpc en range vdd vss
 
 * EN INVERTER
 XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives two switch gates
@@ -51,6 +51,39 @@ XMP5_S3 vbnc vbp p5_3 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.5
 XMP5_U vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77 $ twelve units; 2 mV per mV, 3 sigma 3.2 mV against 12.5 mV
 XMN4 vbnc vbnc n3 vss sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 2.8 uA/um against 0.5 in the reference cascode; 0.8 mV per mV, 3 sigma 6 mV against 12.5 mV
 XMN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=23.5 l=14 nf=5 ad=4.089 as=4.089 pd=29.94 ps=29.94 $ sets the reference margin; 2.7 mV per mV, 3 sigma 1.6 mV against 12.5 mV
+
+* 5 UA SECTION
+* A copy of the vbp diode and of both replicas, whose mirror gates a switch takes from vdd to vbp
+* in the 5 uA range. The reference diode has doubled there, so the feeders run at half current and
+* every vbp-gated device at a quarter of its density, with its margin kept. Switched off, the
+* section's cascodes carry nothing, so none needs a switch of its own.
+XMP1B_0 p1b gb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ copies of XMP1
+XMP1B_1 p1b gb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XMP1B_U p1b gb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMP2B vbp vbpc p1b vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMP2, so the diode's cascode keeps the array cascodes' density
+XMP3B_S0 p3b_1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67 $ copies of XMP3
+XMP3B_S1 p3b gb p3b_1 vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67
+XMP3B_U p3b gb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
+XMP4B_0 p4b_1 vbpc p3b vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ copy of the XMP4 stack
+XMP4B_1 p4b_2 vbpc p4b_1 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMP4B_2 p4b_3 vbpc p4b_2 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMP4B_3 p4b_4 vbpc p4b_3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMP4B_4 p4b_5 vbpc p4b_4 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMP4B_5 vbpc vbpc p4b_5 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMP5B_S0 p5b_1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16 $ copies of XMP5
+XMP5B_S1 p5b_2 gb p5b_1 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
+XMP5B_S2 p5b_3 gb p5b_2 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
+XMP5B_S3 vbnc gb p5b_3 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
+XMP5B_U vbnc gb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77
+
+* SECTION SWITCH
+* vbp sits 0.4 to 0.55 V above vss at ss_cold, where a PMOS alone can't pass it, so the switch is
+* a transmission gate.
+XMR1 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives two switch gates
+XMR2 rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMG1 gb range vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W=2 charges the section's 4 pF of gate within the settling cycles
+XMG2 gb rangeb vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG3 gb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the section off in the 20 uA range
 
 * POWER-DOWN SWITCHES
 XMS1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 for low leakage on the lines when on

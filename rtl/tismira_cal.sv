@@ -5,13 +5,15 @@ module tismira_cal (
     input  logic        rst_n,
     input  logic        en,
     input  logic        below,     // branch current below the sink
+    input  logic        range_5u,  // 5 uA outputs
     output logic [19:0] trim,      // branch i, bit k at 5*i + k
     output logic [3:0]  sel,       // d to sense
     output logic [3:0]  park,      // d to park
     output logic        az,
     output logic        cal,
     output logic        deliver,
-    output logic        done
+    output logic        done,
+    output logic        range_latched
 );
 
     typedef enum logic [2:0] {SETTLE, SEARCH, DELIVER, RELEASE, RECOVER, FINISHED} phase_t;
@@ -26,6 +28,14 @@ module tismira_cal (
     logic [3:0] slot, slot_next;
 
     assign reset_n = rst_n & en;
+
+    // RANGE
+    // Follows range_5u while the logic is held in reset and holds from the release on, so the
+    // analog lines settle in the new range before the search and a change waits for the next
+    // calibration.
+    always_latch
+        if (!reset_n)
+            range_latched <= range_5u;
 
     // NEXT STATE
     always_comb begin

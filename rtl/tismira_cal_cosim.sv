@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 module tismira_cal_cosim (
-    input  logic [3:0]  pins_in,    // {below, en, rst_n, clk}
-    output logic [31:0] pins_out    // {done, deliver, cal, az, park, sel, trim}
+    input  logic [4:0]  pins_in,    // {range_5u, below, en, rst_n, clk}
+    output logic [32:0] pins_out    // {range_latched, done, deliver, cal, az, park, sel, trim}
 );
 
     tismira_cal sequencer (
@@ -12,13 +12,15 @@ module tismira_cal_cosim (
         .rst_n   (pins_in[1]),
         .en      (pins_in[2]),
         .below   (pins_in[3]),
+        .range_5u (pins_in[4]),
         .trim    (pins_out[19:0]),
         .sel     (pins_out[23:20]),
         .park    (pins_out[27:24]),
         .az      (pins_out[28]),
         .cal     (pins_out[29]),
         .deliver (pins_out[30]),
-        .done    (pins_out[31])
+        .done    (pins_out[31]),
+        .range_latched (pins_out[32])
     );
 
 endmodule

@@ -7,8 +7,9 @@ vdeliver deliver 0 0
 vaz az 0 {vdd}
 
 * BIAS AND SINK
-xbias iref vbnc vbp vbpc en vdd 0 tismira_biasgen
-xsink iref vbnc sense cal vdd 0 tismira_refsink
+vrange range 0 0
+xbias iref vbnc vbp vbpc en range vdd 0 tismira_biasgen
+xsink iref vbnc sense cal range vdd 0 tismira_refsink
 vsense sense 0 0.6
 
 * ARRAY
@@ -36,7 +37,7 @@ voutputs outputs 0 0.6
 * COMPARATOR
 * Held in autozero, so its input settles at the trip point.
 vshift_load vbp_load vbp 0
-xcomparator probe probe az cal cmp vbp_load vdd 0 tismira_comparator
+xcomparator probe probe az cal range cmp vbp_load vdd 0 tismira_comparator
 
 .control
 set num_threads=1
