@@ -16,8 +16,11 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 # INPUTS
+# range_5u is a static configuration pin and range_latched moves only while the logic is held in
+# reset, so the latch between them is left untimed and range_5u has no input delay. The latch's
+# enable comes from rst_n and en rather than a clock, and check_setup lists it as unclocked.
 set inputs [get_ports {rst_n en below}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n en}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n en range_5u}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports below]
 set_input_delay -clock clk -max 200 $inputs
 set_input_delay -clock clk -min 0 $inputs

@@ -16,13 +16,25 @@ module tismira_cal (
     output logic        range_latched
 );
 
-    typedef enum logic [2:0] {SETTLE, SEARCH, DELIVER, RELEASE, RECOVER, FINISHED} phase_t;
+    // PHASES
+    // Plain codes rather than an enum, so that a testbench can force an unused one.
+    localparam logic [2:0] SETTLE   = 3'd0;
+    localparam logic [2:0] SEARCH   = 3'd1;
+    localparam logic [2:0] DELIVER  = 3'd2;
+    localparam logic [2:0] RELEASE  = 3'd3;
+    localparam logic [2:0] RECOVER  = 3'd4;
+    localparam logic [2:0] FINISHED = 3'd5;
 
     localparam logic [2:0] SETTLE_LAST = 3'd5;    // cycles 0 to 5 let the bias lines settle
     localparam logic [3:0] SLOT_LAST   = 4'd10;   // handover, then five trial/evaluate pairs
 
     logic       reset_n;
-    phase_t     phase, phase_next;
+    logic       restart;
+
+    // Kept in its own binary code, because Yosys would otherwise recode the phase one-hot and drop
+    // the return to SETTLE from the unused codes.
+    (* fsm_encoding = "none" *) logic [2:0] phase;
+    logic [2:0] phase_next;
     logic [2:0] settle, settle_next;
     logic [1:0] branch, branch_next;
     logic [3:0] slot, slot_next;
@@ -32,10 +44,11 @@ module tismira_cal (
     // RANGE
     // Follows range_5u while the logic is held in reset and holds from the release on, so the
     // analog lines settle in the new range before the search and a change waits for the next
-    // calibration.
+    // calibration. The assignment is blocking, as Verilator's lint asks of a latch, and nothing
+    // in the sequencer reads the latch.
     always_latch
         if (!reset_n)
-            range_latched <= range_5u;
+            range_latched = range_5u;
 
     // NEXT STATE
     always_comb begin
@@ -43,6 +56,7 @@ module tismira_cal (
         settle_next = settle;
         branch_next = branch;
         slot_next   = slot;
+        restart     = 1'b0;
         case (phase)
             SETTLE:
                 if (settle == SETTLE_LAST) begin
@@ -67,7 +81,15 @@ module tismira_cal (
                 phase_next = RECOVER;
             RECOVER:
                 phase_next = FINISHED;
-            default: ;
+            FINISHED: ;
+            // Unused codes restart the calibration
+            default: begin
+                phase_next  = SETTLE;
+                settle_next = 3'd0;
+                branch_next = 2'd0;
+                slot_next   = 4'd0;
+                restart     = 1'b1;
+            end
         endcase
     end
 
@@ -104,6 +126,8 @@ module tismira_cal (
                 trim[5 * branch + decided_bit] <= 1'b0;
             if (trial_next)
                 trim[5 * branch_next + trial_bit] <= 1'b1;
+            if (restart)
+                trim <= {4{5'b10000}};
         end
     end
 

@@ -8,18 +8,18 @@ module tismira_cal_cosim (
 );
 
     tismira_cal sequencer (
-        .clk     (pins_in[0]),
-        .rst_n   (pins_in[1]),
-        .en      (pins_in[2]),
-        .below   (pins_in[3]),
-        .range_5u (pins_in[4]),
-        .trim    (pins_out[19:0]),
-        .sel     (pins_out[23:20]),
-        .park    (pins_out[27:24]),
-        .az      (pins_out[28]),
-        .cal     (pins_out[29]),
-        .deliver (pins_out[30]),
-        .done    (pins_out[31]),
+        .clk           (pins_in[0]),
+        .rst_n         (pins_in[1]),
+        .en            (pins_in[2]),
+        .below         (pins_in[3]),
+        .range_5u      (pins_in[4]),
+        .trim          (pins_out[19:0]),
+        .sel           (pins_out[23:20]),
+        .park          (pins_out[27:24]),
+        .az            (pins_out[28]),
+        .cal           (pins_out[29]),
+        .deliver       (pins_out[30]),
+        .done          (pins_out[31]),
         .range_latched (pins_out[32])
     );
 

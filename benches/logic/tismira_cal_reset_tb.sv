@@ -12,6 +12,8 @@ module tismira_cal_reset_tb;
     logic        rst_n = 1'bx;
     logic        en = 1'bx;
     logic        below = 1'bx;
+    // range_5u is a static pin tied before power-up, so it starts known, and toggles later to test the latch.
+    logic        range_5u = 1'b0;
     wire  [19:0] trim;
     wire  [3:0]  sel;
     wire  [3:0]  park;
@@ -19,12 +21,13 @@ module tismira_cal_reset_tb;
     wire         cal;
     wire         deliver;
     wire         done;
+    wire         range_latched;
 
     tismira_cal dut (.*);
 
     // UNKNOWN OUTPUT BITS
-    wire  [31:0] outputs = {done, deliver, cal, az, park, sel, trim};
-    logic [31:0] unknown = 32'd0;
+    wire  [32:0] outputs = {range_latched, done, deliver, cal, az, park, sel, trim};
+    logic [32:0] unknown = 33'd0;
 
     function automatic string bit_name(int b);
         if (b < 20)  return $sformatf("trim[%0d]", b);
@@ -33,11 +36,12 @@ module tismira_cal_reset_tb;
         if (b == 28) return "az";
         if (b == 29) return "cal";
         if (b == 30) return "deliver";
-        return "done";
+        if (b == 31) return "done";
+        return "range_latched";
     endfunction
 
     task automatic sample(string phase);
-        for (int b = 0; b < 32; b++)
+        for (int b = 0; b < 33; b++)
             if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1) begin
                 if (!unknown[b])
                     $display("UNKNOWN %s is %b %s", bit_name(b), outputs[b], phase);
@@ -47,11 +51,13 @@ module tismira_cal_reset_tb;
 
     int seed = 5;
 
-    task automatic run_cycles(int count, string phase);
+    task automatic run_cycles(int count, string phase, bit toggle_range = 1'b0);
         repeat (count) begin
             #(PERIOD / 2) clk = 1'b1;
             #(PERIOD / 4) sample(phase);
             below = $random(seed);
+            if (toggle_range)
+                range_5u = !range_5u;
             #(PERIOD / 4) clk = 1'b0;
         end
     endtask
@@ -71,13 +77,13 @@ module tismira_cal_reset_tb;
 
         // Whole sequence with a seeded comparator
         rst_n = 1'b1;
-        run_cycles(60, "during calibration");
+        run_cycles(60, "during calibration", 1'b1);
 
         // en low with rst_n unknown
         rst_n = 1'bx;
         en = 1'b0;
         #1 sample("with en low and rst_n unknown");
-        run_cycles(3, "with en low and rst_n unknown");
+        run_cycles(3, "with en low and rst_n unknown", 1'b1);
 
         $display("unknowns = %0d", $countones(unknown));
         $finish;
