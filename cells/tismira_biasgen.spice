@@ -62,14 +62,8 @@ XMP1B_1 p1b gb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=2
 XMP1B_U p1b gb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XMP2B vbp vbpc p1b vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMP2, so the diode's cascode keeps the array cascodes' density
 XMP3B_S0 p3b_1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67 $ copies of XMP3
-XMP3B_S1 p3b gb p3b_1 vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67
-XMP3B_U p3b gb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
-XMP4B_0 p4b_1 vbpc p3b vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ copy of the XMP4 stack
-XMP4B_1 p4b_2 vbpc p4b_1 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMP4B_2 p4b_3 vbpc p4b_2 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMP4B_3 p4b_4 vbpc p4b_3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMP4B_4 p4b_5 vbpc p4b_4 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMP4B_5 vbpc vbpc p4b_5 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMP3B_S1 p3 gb p3b_1 vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67
+XMP3B_U p3 gb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
 XMP5B_S0 p5b_1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16 $ copies of XMP5
 XMP5B_S1 p5b_2 gb p5b_1 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
 XMP5B_S2 p5b_3 gb p5b_2 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16

@@ -1,10 +1,14 @@
-// Wrapper that gives the sequencer one input and one output vector for ngspice's d_cosim.
+// Wrapper that gives the sequencer one input vector and two output vectors for ngspice's d_cosim.
 
 `timescale 1ns / 1ps
 
+// d_cosim stalls the analog solver when an Icarus output vector is wider than 32 bits, so the
+// range leaves on a port of its own. XSPICE lists the ports in this order, each vector from its
+// most significant bit.
 module tismira_cal_cosim (
-    input  logic [4:0]  pins_in,    // {range_5u, below, en, rst_n, clk}
-    output logic [32:0] pins_out    // {range_latched, done, deliver, cal, az, park, sel, trim}
+    input  logic [4:0]  pins_in,        // {range_5u, below, en, rst_n, clk}
+    output logic        range_pin,      // range_latched
+    output logic [31:0] pins_out        // {done, deliver, cal, az, park, sel, trim}
 );
 
     tismira_cal sequencer (
@@ -20,7 +24,7 @@ module tismira_cal_cosim (
         .cal           (pins_out[29]),
         .deliver       (pins_out[30]),
         .done          (pins_out[31]),
-        .range_latched (pins_out[32])
+        .range_latched (range_pin)
     );
 
 endmodule
