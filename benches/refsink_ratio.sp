@@ -10,7 +10,8 @@ vpin iref_source iref 0
 
 * CASCODE BIAS
 * The vbnc replica of the bias generator, fed by a bench current in place of its PMOS source.
-ibias vdd vbnc 5.2u
+* In the 5 uA range the diode has doubled, so the replica runs at half current.
+ibias vdd vbnc {5.2u / (1 + range_5u)}
 XMN4 vbnc vbnc n3 0 sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMN3 n3 iref 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=14 nf=5 ad=4.089 as=4.089 pd=29.94 ps=29.94
 

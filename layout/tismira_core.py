@@ -143,7 +143,7 @@ def island(sheet, x0, y0, width, lengths, heads=(), metal_width=0.23, strip=SD_S
     strips, gates, x = [], [], x0
     for n, length in enumerate([*lengths, None]):
         strips.append(x + strip / 2)
-        sheet.contact_line(y0 + 0.15, y0 + width - 0.15, x + GATE_TO_CONTACT, True, metal_width)
+        sheet.contact_line(y0 + 0.15, y0 + width - 0.15, x + (strip - CUT) / 2, True, metal_width)
         x += strip
         if length is None:
             break
@@ -275,16 +275,25 @@ def finish(sheet):
 
 
 # REFERENCE SINK
-# The reference diode R (XMR1) and the sink K (XMK1, XMK2) are 30 unit devices of W=4 L=14,
-# two rows of KRK KRK KRK KRK KRK. Each row is a palindrome with R and K centred on the same
-# point, and the two rows are alike, so a linear gradient in x or y shifts R and K alike.
-# One shorted dummy ends each row. The rows face a shared channel that carries the drain
-# straps and a p tap, so that no diffusion lies more than 15 um from a tap.
+# The reference diode R (XMR1), the sink K (XMK1) and the joining half J (XMJ1) are 30 unit
+# devices of W=4 L=14, in two rows of KJRJRKRJKRKJKJR, the upper row a mirror of the lower one.
+# Each row holds five units of R, J and K, and the positions of each name (0 to 14) average to 7,
+# so R, J and K share one centroid in x and in y. A linear gradient thus moves R and J + K alike
+# in the 20 uA range, and R + J and K alike in the 5 uA range, where J joins the diode through
+# XMJ3. J has the widest spread about the middle, so that a curved gradient errs by the same
+# amount, with opposite signs, in the two ranges. One shorted dummy ends each row. The rows face
+# a shared channel that carries the drain straps and a p tap, so that no diffusion lies more than
+# 15 um from a tap.
 
-SINK_PATTERN = "KRKKRKKRKKRKKRK"
+SINK_PATTERN = "KJRJRKRJKRKJKJR"
 SINK_W, SINK_L = 4.0, 14.0
 SINK_PITCH = 4.8
-SINK_CHANNEL = 1.2  # from the diffusion to the middle of the channel
+SINK_CHANNEL = 1.4  # from the diffusion to the middle of the channel
+SINK_STRAPS = {"iref": -0.9, "nr": -0.3, "nj": 0.3, "nk": 0.9}  # about the middle of the channel
+
+# strips and gates of the cascode island, outwards from the ring: XMR2, XMJ3, XMJ2, XMK2
+CASCODE_STRIPS = ("nr", "iref", "nj", "sense", "nk")
+CASCODE_GATES = ("vbnc", "gj", "gs", "gk")
 
 
 def draw_refsink(layout):
@@ -311,87 +320,136 @@ def draw_refsink(layout):
     sheet.box(LI, inner[0] - 0.2, middle - CUT / 2, inner[2] + 0.2, middle + CUT / 2)
 
     # channel straps
-    strap = {"iref": middle - 0.6, "nr": middle + 0.6, "nk": middle}
-    for net, y in strap.items():
-        sheet.box(MET2, -0.7, y - 0.15, inner[2], y + 0.15)
+    strap = {net: middle + offset for net, offset in SINK_STRAPS.items()}
     for name, x in zip(SINK_PATTERN, row["units"]):
-        sheet.via(x + SINK_W / 2, strap["nr" if name == "R" else "nk"], 0.3, 0.3)
+        sheet.via(x + SINK_W / 2, strap["n" + name.lower()], 0.3, 0.3)
     for x in row["columns"]:
         sheet.via(x, strap["iref"], 0.3, 0.3)
 
-    sink_side(sheet, inner[2] + 0.41 + 0.9, middle, strap, inner)
+    # cascodes beside the ring
+    bottom = middle - 10.0
+    strips, gates = island(sheet, inner[2] + 0.41 + 0.9, bottom, 20.0, [1.0] * 4, heads=["bottom"] * 4,
+                           metal_width=0.35)
+    for x, net in zip(strips, CASCODE_STRIPS):
+        if net in strap:
+            sheet.via(x, strap[net], 0.3, 0.3)
+    for y in strap.values():
+        sheet.box(MET2, -0.7, y - 0.15, strips[-1] + 0.3, y + 0.15)
+    pads = {net: (g0 + g1) / 2 for net, (g0, g1) in zip(CASCODE_GATES, gates)}
+
+    control(sheet, strips[-1] + SD_STRIP / 2 + 1.0, inner[2] + 0.205, pads, bottom - POLY_CONTACT_TO_DIFF)
+
+    # labels
+    sheet.text(MET1, "sense", strips[CASCODE_STRIPS.index("sense")], middle + 5)
+    sheet.text(MET2, "iref", strips[-1], strap["iref"])
+    sheet.text(MET1, "vss", inner[0] - 0.2, middle)
     finish(sheet)
     return sheet
 
 
-def sink_side(sheet, x0, middle, strap, inner):
-    """Cascodes beside the ring, and the cal switch below them."""
-    # cascodes
-    bottom = middle - 10.0
-    strips, gates = island(sheet, x0, bottom, 20.0, [1.0], heads=["bottom"], metal_width=0.35)
-    sheet.via(strips[0], strap["nr"], 0.3, 0.3)
-    sheet.via(strips[1], strap["iref"], 0.3, 0.3)
-    vbnc_gate = (gates[0][0] + gates[0][1]) / 2
-    xk = x0 + 2.58
-    strips, gates = island(sheet, xk, bottom, 20.0, [1.0, 1.0], heads=["bottom", "bottom"], metal_width=0.35)
-    for x in (strips[0], strips[2]):
-        sheet.via(x, strap["nk"], 0.3, 0.3)
-    sheet.box(POLY, gates[0][0], bottom - 0.45, gates[1][1], bottom - 0.12)
-    gk_gate = (gates[0][0] + gates[0][1]) / 2
-    sheet.text(MET1, "sense", strips[1], middle + 5)
-    for net, y in strap.items():
-        sheet.box(MET2, inner[2], y - 0.15, strips[2] + 0.5, y + 0.15)
-    sheet.text(MET2, "iref", strips[2] + 0.3, strap["iref"])
+# SINK CONTROL
+# The logic and the cascode gate switches stand in columns, nfets below and pfets above, and the
+# gates of a column lie on the same lines. Sources and drains go out to tracks (the nfets' down,
+# the pfets' up) and the gates to a band of gate tracks between the rows. Jumpers at the far end
+# join the nets that two bundles share.
 
-    # cal switch
-    xs, ys = x0 + 6.2, 3.0
-    tracks = {"vdd": -0.2, "vss": 0.4, "gk": 1.0, "vbnc": 1.6, "calb": 2.2}
-    gate_tracks = {"cal": ys + 1.9, "calb": ys + 2.5}
-    devices = [  # x offset, width, source, gate, drain
-        (0.0, 0.5, "vss", "cal", "calb"),  # XMI2
-        (1.6, 1.0, "vbnc", "cal", "gk"),  # XMW1
-        (3.2, 1.0, "vss", "calb", "gk"),  # XMW3
-        (5.0, 1.0, "vdd", "cal", "calb"),  # XMI1
-        (6.6, 1.0, "vbnc", "calb", "gk"),  # XMW2
-    ]
-    for offset, width, source, gate, drain in devices:
-        strips, gates = island(sheet, xs + offset, ys, width, [0.15], heads=["top"], metal_width=0.29)
-        for x, net in zip(strips, (source, drain)):
-            sheet.box(MET1, x - 0.145, tracks[net] - 0.16, x + 0.145, ys + 0.3)
-            sheet.via(x, tracks[net], 0.29, 0.3)
-        middle_gate = (gates[0][0] + gates[0][1]) / 2
-        pad = ys + width + POLY_CONTACT_TO_DIFF
-        sheet.box(MET1, middle_gate - 0.145, pad, middle_gate + 0.145, gate_tracks[gate] + 0.16)
-        sheet.via(middle_gate, gate_tracks[gate], 0.29, 0.3)
+CONTROL_STRIP = 0.4  # wider than usual, so that gate contacts side by side keep the poly spacing
+NFET_TOP = 6.0  # top edge of the nfets; the pfets mirror them about the gate band
+NFET_TRACKS = ("vss", "vbnc", "gk", "gs", "gj", "calb", "rangeb", "wide", "wideb")  # upwards from -0.2
+PFET_TRACKS = ("vdd", "vbnc", "gk", "gs", "gj", "calb", "rangeb", "wide", "wideb")  # downwards, mirrored
+GATE_TRACKS = ("cal", "calb", "range", "rangeb", "wide", "wideb")
+CONTROL = [  # nfet width, nfet strips, nfet gates, pfet strips, pfet gates; every pfet is W=1
+    (0.5, ("calb", "vss"), ("cal",), ("calb", "vdd"), ("cal",)),  # XMI2, XMI1
+    (0.5, ("rangeb", "vss"), ("range",), ("rangeb", "vdd"), ("range",)),  # XMI4, XMI3
+    # XMI7 XMI8, XMI5 XMI6
+    (0.5, ("wide", "vss", "wide"), ("calb", "range"), ("vdd", None, "wide"), ("calb", "range")),
+    (0.5, ("wideb", "vss"), ("wide",), ("wideb", "vdd"), ("wide",)),  # XMI10, XMI9
+    (1.0, ("vss", "gk", "vbnc"), ("calb", "cal"), ("vbnc", "gk"), ("calb",)),  # XMW3 XMW1, XMW2
+    (1.0, ("vss", "gs", "vbnc"), ("wideb", "wide"), ("vbnc", "gs"), ("wideb",)),  # XMW6 XMW4, XMW5
+    (1.0, ("vss", "gj", "vbnc"), ("rangeb", "range"), ("vbnc", "gj"), ("rangeb",)),  # XMW9 XMW7, XMW8
+]
 
-    # well and its tap
-    tap = xs + 8.0
-    sheet.box(TAP, tap, ys, tap + 0.41, ys + 1.0)
-    sheet.contact_line(ys + 0.12, ys + 0.88, tap + 0.12, True, metal_width=0.29)
-    sheet.box(MET1, tap + 0.06, tracks["vdd"] - 0.16, tap + 0.35, ys + 0.3)
-    sheet.via(tap + 0.205, tracks["vdd"], 0.29, 0.3)
-    sheet.box(NWELL, xs + 4.6, ys - 0.5, tap + 0.41 + 0.4, ys + 1.5)
+
+def control(sheet, x0, ring_x, pads, pad_y):
+    """Control columns from x0 rightwards; pads gives the x of each cascode gate, contacted at pad_y."""
+    gate_y = {net: NFET_TOP + 0.9 + TRACK * n for n, net in enumerate(GATE_TRACKS)}
+    axis = (gate_y[GATE_TRACKS[0]] + gate_y[GATE_TRACKS[-1]]) / 2
+    gate_reach = {net: [] for net in GATE_TRACKS}
+    rows = []  # frame, track of each net in the frame, x reached on each track
+    for frame, names in ((sheet, NFET_TRACKS), (sheet.mirrored(axis), PFET_TRACKS)):
+        rows.append((frame, {net: -0.2 + TRACK * n for n, net in enumerate(names)}, {net: [] for net in names}))
+    (nfets, n_tracks, n_reach), (pfets, p_tracks, p_reach) = rows
+
+    # taps and columns
+    control_tap(nfets, x0, n_tracks["vss"], n_reach["vss"])
+    control_tap(pfets, x0, p_tracks["vdd"], p_reach["vdd"])
+    x = x0 + 1.0
+    for width, n_nets, n_gates, p_nets, p_gates in CONTROL:
+        ends = [control_fet(nfets, x, width, n_nets, n_gates, n_tracks, n_reach, gate_y, gate_reach),
+                control_fet(pfets, x, 1.0, p_nets, p_gates, p_tracks, p_reach, gate_y, gate_reach)]
+        x = max(ends) + 0.6
+    pfets.box(NWELL, x0 - 0.4, NFET_TOP - 1.4, x - 0.2, NFET_TOP + 0.4)
+
+    # jumpers
+    for n, net in enumerate(NFET_TRACKS[1:]):
+        jumper = x + 0.15 + TRACK * n
+        low, high = n_tracks[net], pfets.y(p_tracks[net])
+        column(sheet, jumper, low - 0.16, high + 0.16, 0.3)
+        for y in (low, high, gate_y.get(net)):
+            if y is not None:
+                sheet.via(jumper, y, 0.3, 0.3)
+        for reach in (n_reach, p_reach, gate_reach):
+            if net in reach:
+                reach[net].append(jumper)
+
+    # cascode gates and the ring
+    for net, x in pads.items():
+        column(sheet, x, n_tracks[net] - 0.16, pad_y, 0.3)
+        sheet.via(x, n_tracks[net], 0.3, 0.3)
+        n_reach[net].append(x)
+    sheet.via(ring_x, n_tracks["vss"], 0.29, 0.3)
+    n_reach["vss"].append(ring_x)
 
     # tracks
-    east = tap + 1.2
-    for net, y in tracks.items():
-        start = {"gk": gk_gate - 0.3, "vbnc": vbnc_gate - 0.3, "vss": inner[2] - 0.05}.get(net, xs - 0.3)
-        sheet.box(MET2, start, y - 0.15, east if net == "calb" else tap + 0.6, y + 0.15)
-    for net, y in gate_tracks.items():
-        sheet.box(MET2, xs - 0.3, y - 0.15, east, y + 0.15)
-    sheet.via(inner[2] + 0.205, tracks["vss"], 0.29, 0.3)
-    for x, net in ((vbnc_gate, "vbnc"), (gk_gate, "gk")):
-        sheet.box(MET1, x - 0.15, tracks[net] - 0.16, x + 0.15, bottom - POLY_CONTACT_TO_DIFF)
-        sheet.via(x, tracks[net], 0.3, 0.3)
-    sheet.box(MET1, east - 0.45, tracks["calb"] - 0.16, east - 0.15, gate_tracks["calb"] + 0.16)
-    sheet.via(east - 0.3, tracks["calb"], 0.3, 0.3)
-    sheet.via(east - 0.3, gate_tracks["calb"], 0.3, 0.3)
+    for frame, tracks, reach in rows:
+        for net, points in reach.items():
+            frame.box(MET2, min(points) - 0.2, tracks[net] - 0.15, max(points) + 0.2, tracks[net] + 0.15)
+    for net, points in gate_reach.items():
+        sheet.box(MET2, min(points) - 0.2, gate_y[net] - 0.15, max(points) + 0.2, gate_y[net] + 0.15)
 
     # labels
-    sheet.text(MET2, "vbnc", vbnc_gate + 1.0, tracks["vbnc"])
-    sheet.text(MET2, "cal", xs, gate_tracks["cal"])
-    sheet.text(MET2, "vdd", tap + 0.3, tracks["vdd"])
-    sheet.text(MET1, "vss", inner[0] - 0.2, middle)
+    sheet.text(MET2, "vbnc", pads["vbnc"] + 0.6, n_tracks["vbnc"])
+    for net in ("cal", "range"):
+        sheet.text(MET2, net, min(gate_reach[net]), gate_y[net])
+    pfets.text(MET2, "vdd", x0 + 0.205, p_tracks["vdd"])
+
+
+def control_tap(frame, x, track, reach):
+    """A tap beside a control row, of the type its well gives, taken to its track."""
+    frame.box(TAP, x, NFET_TOP - 1.0, x + 0.41, NFET_TOP)
+    frame.contact_line(NFET_TOP - 0.88, NFET_TOP - 0.12, x + 0.12, True, metal_width=0.29)
+    column(frame, x + 0.205, track - 0.16, NFET_TOP - 0.7)
+    frame.via(x + 0.205, track, 0.29, 0.3)
+    reach.append(x + 0.205)
+
+
+def control_fet(frame, x, width, nets, gate_nets, tracks, reach, gate_y, gate_reach):
+    """One island of a control column, its strips taken to tracks and its gates to the band; returns its end."""
+    y0 = NFET_TOP - width
+    count = len(gate_nets)
+    strips, gates = island(frame, x, y0, width, [0.15] * count, heads=["top"] * count, metal_width=0.29,
+                           strip=CONTROL_STRIP)
+    for strip, net in zip(strips, nets):
+        if net:
+            column(frame, strip, tracks[net] - 0.16, y0 + 0.3)
+            frame.via(strip, tracks[net], 0.29, 0.3)
+            reach[net].append(strip)
+    for (g0, g1), net in zip(gates, gate_nets):
+        middle, track = (g0 + g1) / 2, frame.y(gate_y[net])
+        column(frame, middle, NFET_TOP + POLY_CONTACT_TO_DIFF + 0.1, track + 0.16)
+        frame.via(middle, track, 0.29, 0.3)
+        gate_reach[net].append(middle)
+    return strips[-1] + CONTROL_STRIP / 2
 
 
 # OUTPUT ARRAY

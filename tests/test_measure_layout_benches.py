@@ -3,9 +3,19 @@ import pytest
 
 # REFERENCE SINK RATIO
 
+FIVE_MICROAMP = (("vrange range 0 0", "vrange range 0 1.8"), ("vpin 2.01", "vpin 0.5025"))
+
+
+def five_microamp(text):
+    for old, new in FIVE_MICROAMP:
+        text = text.replace(old, new)
+    return text
+
+
 def test_ratio_known_answer(ngspice, case):
     run = ngspice(case("refsink_ratio_known.sp"))
     assert not run.errors
+    assert run.figures["nominal_ratio"] == 2
     assert run.figures["ratio_error_pct"] == pytest.approx(0.5, abs=1e-4)
 
 
@@ -19,14 +29,46 @@ def test_ratio_follows_the_pin_current(ngspice, case):
     assert run.figures["ratio_error_pct"] == pytest.approx(0.5, abs=1e-4)
 
 
+def test_ratio_5u_known_answer(ngspice, case):
+    run = ngspice(five_microamp(case("refsink_ratio_known.sp")))
+    assert not run.errors
+    assert run.figures["nominal_ratio"] == 0.5
+    assert run.figures["ratio_error_pct"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_ratio_5u_below_half_is_negative(ngspice, case):
+    run = ngspice(five_microamp(case("refsink_ratio_known.sp")).replace("vpin 0.5025", "vpin 0.4975"))
+    assert run.figures["ratio_error_pct"] == pytest.approx(-0.5, abs=1e-4)
+
+
+def test_ratio_range_comes_from_the_pin(ngspice, case):
+    run = ngspice(case("refsink_ratio_known.sp").replace("vrange range 0 0", "vrange range 0 1.8"))
+    assert run.figures["ratio_error_pct"] == pytest.approx(302.0, abs=1e-3)
+
+
 def test_ratio_without_reference_fails(ngspice, case):
     run = ngspice(case("refsink_ratio_known.sp").replace("iref_source 10u", "iref_source 0"))
+    assert "ratio_error_pct" not in run.figures
+
+
+def test_ratio_5u_without_sink_fails(ngspice, case):
+    run = ngspice(five_microamp(case("refsink_ratio_known.sp")).replace("vpin 0.5025", "vpin 0"))
     assert "ratio_error_pct" not in run.figures
 
 
 def test_ratio_missing_sense_fails(ngspice, case):
     run = ngspice(case("refsink_ratio_known.sp").replace("vsense sense 0 0.65", "rsense sense 0 1"))
     assert run.errors
+    assert "ratio_error_pct" not in run.figures
+
+
+def test_ratio_range_between_levels_fails(ngspice, case):
+    run = ngspice(case("refsink_ratio_known.sp").replace("vrange range 0 0", "vrange range 0 0.9"))
+    assert "ratio_error_pct" not in run.figures
+
+
+def test_ratio_missing_range_fails(ngspice, case):
+    run = ngspice(case("refsink_ratio_known.sp").replace("vrange range 0 0", "rrange iref_source 0 1g"))
     assert "ratio_error_pct" not in run.figures
 
 
