@@ -141,6 +141,8 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
+    if float(os.environ.get("SIGNOFF_RANGE_5U", "0")) != 0:
+        raise BenchError("the model covers the 20 uA range only")
     return {name: os.environ[name] for name in names}
 
 
