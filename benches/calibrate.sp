@@ -57,7 +57,7 @@ xdut iref clk rst_n en range_5u out0 out1 out2 out3 done code0_0 code0_1 code0_2
 
 .control
 set num_threads=1
-save v(done) v(rst_n) v(clk) v(xdut.xcore.sense) i(vidd) i(vout0) i(vout1) i(vout2) i(vout3) code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4
+save v(done) v(rst_n) v(clk) v(range_5u) v(xdut.xcore.sense) i(vidd) i(vout0) i(vout1) i(vout2) i(vout3) code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4
 tran 2n 75u 0 20n
 .endc
 

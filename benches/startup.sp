@@ -13,8 +13,10 @@ vsupply vdd 0 pwl(0 0 1m {vdd} 1.16m {vdd} 1.17m 0 1.3m 0 1.302m {vdd} 1.36m {vd
 
 * ENABLE
 * en rises with vdd settled at 1.1 ms, at the end of the 2 us ramp at 1.302 ms, and is high
-* through the last ramp. It comes from a buffer on vdd, so it follows vdd while high.
-ven_state en_state 0 pwl(0 0 1.1m 0 1.100005m 1 1.15m 1 1.150005m 0 1.302m 0 1.302005m 1)
+* through the last ramp. It falls at 2.58 ms and rises again at 2.59 ms, after the change of range
+* below. It comes from a buffer on vdd, so it follows vdd while high.
+ven_state en_state 0 pwl(0 0 1.1m 0 1.100005m 1 1.15m 1 1.150005m 0 1.302m 0 1.302005m 1 2.58m 1 2.580005m 0 2.59m 0
++ 2.590005m 1)
 ben en_drive 0 v = v(vdd) * v(en_state)
 ren en_drive en 1k
 
@@ -24,9 +26,13 @@ rsource iref 0 100meg
 csource iref 0 5p
 
 * RANGE
-* range_5u = 1 selects the 5 uA range. The control comes from a buffer on vdd, so it follows vdd.
+* range_5u = 1 selects the 5 uA range. The core runs in the other range from 2.56 ms, with en
+* high, for 20 us, and the control returns to range_5u at 2.582 ms, while en is low. The control
+* comes from a buffer on vdd, so it follows vdd.
 .param range_5u=0
-erange range_source 0 vdd 0 {range_5u}
+vrange_state range_state 0 pwl(0 {range_5u} 2.56m {range_5u} 2.560005m {1 - range_5u} 2.582m {1 - range_5u}
++ 2.582005m {range_5u})
+brange range_source 0 v = v(vdd) * v(range_state)
 rrange range_source range 1k
 
 * CONTROLS DELIVERING AT CODE 16
@@ -82,7 +88,7 @@ xcore iref en cal deliver az range
 .control
 set num_threads=1
 save v(vdd) v(iref) i(vout0) i(vout1) i(vout2) i(vout3)
-tran 10n 2.55m 0 0.2u
+tran 10n 2.64m 0 0.2u
 .endc
 
 .include benches/measure/startup.spice

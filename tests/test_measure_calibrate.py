@@ -18,6 +18,7 @@ def test_known_answer(ngspice, case):
     assert run.figures["code_min"] == 9
     assert run.figures["code_max"] == 29
     assert run.figures["sense_min_v"] == pytest.approx(-0.12, abs=0.001)
+    assert run.figures["nominal_ua"] == 20
 
 
 def test_worst_low_branch_first(ngspice, case):
@@ -99,6 +100,67 @@ def test_missing_sense_gives_no_figure(ngspice, case):
     text = case("calibrate_known.sp").replace(SENSE + "\n", "")
     run = ngspice(text)
     assert "sense_min_v" not in run.figures
+
+
+# RANGE
+
+RANGE_LOW = "vrange range_5u 0 0\n"
+RANGE_HIGH = "vrange range_5u 0 1.8\n"
+DIP3_5U = "57.5125u 4.98u 57.6125u 4.8804u 57.9125u 4.8804u 58.0125u 4.98u"
+
+
+def test_known_answer_5u(ngspice, case):
+    run = ngspice(case("calibrate_known_5u.sp"))
+    assert not run.errors
+    assert run.figures["nominal_ua"] == 5
+    assert run.figures["error_pct"] == pytest.approx(1.2, abs=0.01)
+    assert run.figures["branch0_ua"] == pytest.approx(5.05, abs=0.001)
+    assert run.figures["branch2_ua"] == pytest.approx(5.06, abs=0.001)
+    assert run.figures["done_settled_pct"] == pytest.approx(3.0, abs=0.001)
+    assert run.figures["out_low_ua"] == pytest.approx(4.8804, abs=0.001)
+    assert run.figures["idd_ua"] == pytest.approx(39.98, abs=0.05)
+    assert run.figures["cycles"] == 53
+
+
+def test_worst_high_branch_last_5u(ngspice, case):
+    text = case("calibrate_known_5u.sp").replace(DIP3_5U + ")", "58.0125u 5.15u)")
+    run = ngspice(text)
+    assert run.figures["error_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_range_pin_high_measures_20ua_outputs_against_5ua(ngspice, case):
+    # branch 2 at 20.4 uA against 5 uA
+    run = ngspice(case("calibrate_known.sp").replace(RANGE_LOW, RANGE_HIGH))
+    assert run.figures["nominal_ua"] == 5
+    assert run.figures["error_pct"] == pytest.approx(308.0, abs=0.01)
+
+
+def test_range_pin_low_measures_5ua_outputs_against_20ua(ngspice, case):
+    # branch 1 at 4.95 uA against 20 uA
+    run = ngspice(case("calibrate_known_5u.sp").replace(RANGE_HIGH, RANGE_LOW))
+    assert run.figures["nominal_ua"] == 20
+    assert run.figures["error_pct"] == pytest.approx(75.25, abs=0.01)
+
+
+def test_range_read_at_the_end(ngspice, case):
+    # high through the reset release and low from 60 us
+    text = case("calibrate_known_5u.sp").replace(RANGE_HIGH, "vrange range_5u 0 pwl(0 1.8 60u 1.8 60.01u 0)\n")
+    run = ngspice(text)
+    assert run.figures["nominal_ua"] == 20
+
+
+@pytest.mark.parametrize("level", ["0.9", "0.3", "1.5"])
+def test_garbled_range_gives_no_error(ngspice, case, level):
+    run = ngspice(case("calibrate_known_5u.sp").replace(RANGE_HIGH, f"vrange range_5u 0 {level}\n"))
+    assert "nominal_ua" not in run.figures
+    assert "error_pct" not in run.figures
+    assert run.figures["branch2_ua"] == pytest.approx(5.06, abs=0.001)
+
+
+def test_missing_range_gives_no_error(ngspice, case):
+    run = ngspice(case("calibrate_known_5u.sp").replace(RANGE_HIGH, ""))
+    assert "nominal_ua" not in run.figures
+    assert "error_pct" not in run.figures
 
 
 # OUTPUTS AFTER DONE

@@ -38,6 +38,21 @@ def test_slowest_case_last(ngspice, case):
     assert run.figures["settle_us"] == pytest.approx(0.8 * 1.6 * SETTLE, abs=0.02)
 
 
+def test_slowest_case_fourth(ngspice, case):
+    # Timed from en rising at 2.59 ms, not from the change of range at 2.582 ms or en falling.
+    text = case("startup_known.sp").replace("? 0.7 :", "? 1.7 :")
+    run = ngspice(text)
+    assert run.figures["settle_us"] == pytest.approx(0.8 * 1.7 * SETTLE, abs=0.02)
+
+
+def test_fourth_case_late_exit_counts(ngspice, case):
+    # A bump of 0.3% on output 3 centred 20 us after en rises in the fourth case.
+    bump = " + (time >= 2.59m) * 0.0597u * exp(-((time - 2.61m) / 1u) ^ 2)"
+    text = case("startup_known.sp").replace("(0.2u * v(scale))))", "(0.2u * v(scale))))" + bump)
+    run = ngspice(text)
+    assert run.figures["settle_us"] == pytest.approx(20 + math.sqrt(math.log(3)), abs=0.02)
+
+
 def test_last_exit_from_band_counts(ngspice, case):
     # A bump of 0.3% (0.0591 uA on 19.7 uA) centred 8 us after each start leaves the 0.1% band until 8 + sqrt(ln 3) us.
     bump = " + 0.0591u * exp(-((time - v(start) - 8u) / 1u) ^ 2)"
@@ -82,8 +97,8 @@ def test_higher_pin_peak_last(ngspice, case):
     assert run.figures["pin_headroom_v"] == pytest.approx(0.05, abs=0.005)
 
 
-def test_rating_holds_above_a_high_supply(ngspice, case):
-    # At 1.98 V the 1.95 V oxide rating is the lower limit.
+def test_model_limit_holds_above_a_high_supply(ngspice, case):
+    # At 1.98 V the 1.95 V limit of the MOS models is the lower one.
     run = ngspice(case("startup_known.sp").replace(" 1.8 ", " 1.98 ").replace(" 1.8)", " 1.98)"))
     assert run.figures["pin_headroom_v"] == pytest.approx(0.70, abs=0.005)
 

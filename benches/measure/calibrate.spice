@@ -10,6 +10,26 @@ if t_reset > 0
   meas tran t_edge when v(clk)=0.9 rise=1 td=$&t_reset
 end
 
+* RANGE
+* The range_5u pin is read at the end of the run as a share of the clock's high level, which is
+* the corner supply. A level more than a tenth of the supply from both rails selects no nominal,
+* so no error is printed.
+let last = length(time) - 1
+let supply_level = vecmax(v(clk))
+let range_level = -1
+let range_level = v(range_5u)[last] / supply_level
+let nominal = -1
+if range_level > -0.1 & range_level < 0.1
+  let nominal = 20u
+end
+if range_level > 0.9 & range_level < 1.1
+  let nominal = 5u
+end
+if nominal > 0
+  let nominal_ua = nominal * 1e6
+  echo "nominal_ua = $&nominal_ua"
+end
+
 if t_reset > 0 & t_done > t_reset & t_edge > 0
   * CYCLES FROM RESET RELEASE TO DONE
   let cycles = 1 + floor((t_done - t_edge) / 1u + 0.5)
@@ -32,8 +52,10 @@ if t_reset > 0 & t_done > t_reset & t_edge > 0
   let currents[2] = i2
   let currents[3] = i3
   if vecmin(currents) > 0 & t_end <= vecmax(time)
-    let error_pct = vecmax(abs(currents - 20u) / 20u * 100)
-    echo "error_pct = $&error_pct"
+    if nominal > 0
+      let error_pct = vecmax(abs(currents - nominal) / nominal * 100)
+      echo "error_pct = $&error_pct"
+    end
     let branch_ua = currents[0] * 1e6
     echo "branch0_ua = $&branch_ua"
     let branch_ua = currents[1] * 1e6
@@ -133,7 +155,6 @@ if t_reset > 0 & t_done > t_reset & t_edge > 0
     * FINAL CODES
     * The codes are static after done, so they are read at the last time point. Every level
     * starts below any real one, so a missing code line prints no code.
-    let last = length(time) - 1
     let levels = vector(20) * 0 - 1
     let levels[0] = v(code0_0)[last]
     let levels[1] = v(code0_1)[last]
@@ -155,7 +176,6 @@ if t_reset > 0 & t_done > t_reset & t_edge > 0
     let levels[17] = v(code3_2)[last]
     let levels[18] = v(code3_3)[last]
     let levels[19] = v(code3_4)[last]
-    let supply_level = vecmax(v(clk))
     let bits = floor(levels / supply_level + 0.5)
     let codes = vector(4)
     let codes[0] = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3] + 16 * bits[4]

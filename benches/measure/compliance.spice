@@ -34,13 +34,31 @@ foreach branch 0 1 2 3
   end
 end
 setplot const
+let range_level = vector(1) * 0 - 1
 op
 let currents[0] = i(vout0)
 let currents[1] = i(vout1)
 let currents[2] = i(vout2)
 let currents[3] = i(vout3)
-if vecmin(currents) > 0
-  let spread_pct = vecmax(abs(currents - 20u) / 20u * 100)
+let range_level[0] = v(range) / high
+
+* NOMINAL FROM THE RANGE NODE
+* A range level more than a tenth of the supply from both rails selects no nominal, so no spread
+* is printed.
+setplot const
+let nominal = -1
+if range_level > -0.1 & range_level < 0.1
+  let nominal = 20u
+end
+if range_level > 0.9 & range_level < 1.1
+  let nominal = 5u
+end
+if nominal > 0
+  let nominal_ua = nominal * 1e6
+  echo "nominal_ua = $&nominal_ua"
+end
+if vecmin(currents) > 0 & nominal > 0
+  let spread_pct = vecmax(abs(currents - nominal) / nominal * 100)
   echo "spread_pct = $&spread_pct"
 end
 .endc

@@ -5,7 +5,7 @@ Calibrate measurement on signals with a known answer
 * whole 100 ns windows after done, so done_settled_pct = 3.0 and out_low_ua = 19.497. The supply
 * takes 500 uA before the reset release, 130 uA during calibration and 120 uA after done, so
 * idd_ua = (130 + 120 - 80.1) / 2 = 84.95. Sense dips to -0.12 V at 1 us and to -0.03 V at
-* 30 us and peaks at 1.05 V, so sense_min_v = -0.12.
+* 30 us and peaks at 1.05 V, so sense_min_v = -0.12. The range_5u pin is low, so nominal_ua = 20.
 vclk clk 0 pulse(0 1.8 0.5u 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 2.2u 0 2.205u 1.8)
 vdone done 0 pwl(0 0 54.51u 0 54.515u 1.8)
@@ -19,6 +19,7 @@ vout0 out0 0 0
 vout1 out1 0 0
 vout2 out2 0 0
 vout3 out3 0 0
+vrange range_5u 0 0
 vsense xdut.xcore.sense 0 pwl(0 0.5 1u -0.12 2u 0.6 20u 1.05 21u 0.6 30u -0.03 31u 0.65)
 * codes 24, 15, 9 and 29
 vc00 code0_0 0 0

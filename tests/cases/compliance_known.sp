@@ -2,8 +2,12 @@ Compliance measurement on branches with known currents and output slopes
 * Branch b gives base + 0.2 uA per code step, plus 0.1 uA with deliver high, and grows by a
 * known share per volt on its output. With bases of 15.05, 16.9, 18.05 and 14.25 uA the search
 * must end at codes 24, 15, 9 and 28; at code 16 the worst error is 12.25% (branch 3); over 0.3
-* to 1.3 V branch 2 moves by 2% of its value at 0.6 V, the most of the four.
+* to 1.3 V branch 2 moves by 2% of its value at 0.6 V, the most of the four. The range node is
+* low, so nominal_ua = 20. With the range node high and output_scale = 0.25 the outputs deliver a
+* quarter of these currents, and every figure is the same against 5 uA.
+.param output_scale=1
 vsupply vdd 0 1.8
+vrange range 0 0
 ven en 0 1.8
 vcal cal 0 1.8
 vdeliver deliver 0 0
@@ -46,13 +50,13 @@ bcurrent3 current3 0 v = 14.25u + 0.2u * (1*(v(trim3_0) > 0.9) + 2*(v(trim3_1) >
 rcurrent3 current3 0 1meg
 bcmp cmp 0 v = 1.8 * ((v(sel0) > 0.9) * (v(current0) > 20u) + (v(sel1) > 0.9) * (v(current1) > 20u) + (v(sel2) > 0.9) * (v(current2) > 20u) + (v(sel3) > 0.9) * (v(current3) > 20u))
 vout0 out0 0 0.6
-bout0 0 out0 i = (v(deliver) > 0.9) * (v(current0) + 0.1u) * (1 + 0.01 * (v(out0) - 0.6))
+bout0 0 out0 i = output_scale * (v(deliver) > 0.9) * (v(current0) + 0.1u) * (1 + 0.01 * (v(out0) - 0.6))
 vout1 out1 0 0.6
-bout1 0 out1 i = (v(deliver) > 0.9) * (v(current1) + 0.1u) * (1 + 0.005 * (v(out1) - 0.6))
+bout1 0 out1 i = output_scale * (v(deliver) > 0.9) * (v(current1) + 0.1u) * (1 + 0.005 * (v(out1) - 0.6))
 vout2 out2 0 0.6
-bout2 0 out2 i = (v(deliver) > 0.9) * (v(current2) + 0.1u) * (1 + 0.02 * (v(out2) - 0.6))
+bout2 0 out2 i = output_scale * (v(deliver) > 0.9) * (v(current2) + 0.1u) * (1 + 0.02 * (v(out2) - 0.6))
 vout3 out3 0 0.6
-bout3 0 out3 i = (v(deliver) > 0.9) * (v(current3) + 0.1u) * (1 + 0.0 * (v(out3) - 0.6))
+bout3 0 out3 i = output_scale * (v(deliver) > 0.9) * (v(current3) + 0.1u) * (1 + 0.0 * (v(out3) - 0.6))
 .include benches/measure/trim_search.spice
 .include benches/measure/compliance.spice
 .end
