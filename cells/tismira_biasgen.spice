@@ -54,33 +54,37 @@ XMN4L vbnc gl n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=6 ad=0.2436 as=0.2436 pd=2
 XMN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=23.5 l=14 nf=5 ad=4.089 as=4.089 pd=29.94 ps=29.94 $ sets the reference margin; 2.7 mV per mV, 3 sigma 1.6 mV against 12.5 mV
 
 * 5 UA SECTION
-* A copy of the mirror parts of the vbp diode and of the vbpc replica, whose gates a switch takes
-* from vdd to vbp in the 5 uA range. The reference diode has doubled there, so the feeders run at
-* half current and every vbp-gated device at a quarter of its density. The copies share their
-* cascodes and inner nodes with the first section, because an off section's own inner node floats
-* and stalled the solver at ff_hot. The shared cascodes then run at half density: XMP2 leaves the
-* diode's mirror about 25 mV less drain voltage than the array's, which calibration absorbs, and
-* the XMP4 stack sets vbpc about 30 mV lower, because the main mirror at a quarter density needs
-* about 5 kT/q of drain voltage rather than its vdsat.
+* A copy of the vbp diode, switched as the array's branches are, by its cascode gate between vdd
+* and vbpc, so that p1b rests at vdd rather than floating while the section is off. A floating
+* inner node stalled the solver at ff_hot. The copy of the vbpc replica's mirror is switched at its
+* gates between vdd and vbp and shares the first section's nodes and cascode stack. The reference
+* diode has doubled in the 5 uA range, so the feeders run at half current and every vbp-gated
+* device at a quarter of its density. The shared stack then runs at half density and sets vbpc
+* about 30 mV lower, because the main mirror at a quarter density needs about 5 kT/q of drain
+* voltage rather than its vdsat.
 * The vbnc replica keeps one section, so its PMOS runs at a quarter density while XMN3, at the
 * reference's half density, can sink twice its current. n3 then sits in triode, and vbnc falls
 * back within a microsecond after the start-up surge of the replica, where a balanced replica took
 * 3 us. XMN4L takes XMN4's place in that range and is long, to keep vbnc and the reference margin.
-XMP1B_0 p1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ copies of XMP1
-XMP1B_1 p1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
-XMP1B_U p1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMP1B_0 p1b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ copies of XMP1
+XMP1B_1 p1b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XMP1B_U p1b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMP2B vbp gc p1b vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMP2, so the diode's mirror keeps the array mirror's drain voltage
 XMP3B_S0 p3_1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67 $ copies of XMP3
 XMP3B_S1 p3 gb p3_1 vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67
 XMP3B_U p3 gb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
 
 * SECTION SWITCH
-* vbp sits 0.4 to 0.55 V above vss at ss_cold, where a PMOS alone can't pass it, so the switch is
-* a transmission gate. The gate switches of XMN4 and XMN4L pass vbnc near 0.9 V the same way.
+* vbp and vbpc sit 0.3 to 0.55 V above vss at ss_cold, where a PMOS alone can't pass them, so the
+* switches are transmission gates. The gate switches of XMN4 and XMN4L pass vbnc near 0.9 V the same way.
 XMR1 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives two switch gates
 XMR2 rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMG1 gb range vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W=2 charges the section's 4 pF of gate within the settling cycles
+XMG1 gb range vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W=2 for the replica copy's 1.2 pF of gate
 XMG2 gb rangeb vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG3 gb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the section off in the 20 uA range
+XMG10 gc range vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one cascode gate
+XMG11 gc rangeb vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG12 gc range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG4 gn rangeb vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a gate load only
 XMG5 gn range vbnc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG6 gn range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
