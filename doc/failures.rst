@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what went wrong on the way to the first whole circuit, in the repairs after its
-review, in drawing the core and in the model, with its cause and the fix.
+review, in drawing the core, in the model and in the 5 uA range, with its cause and the fix.
 
 Bias generator
 --------------
@@ -167,8 +167,69 @@ Testbenches
   stopped at 4 us, with the seed option set to each sample's. The full runs after the fix are in
   Corners at the crossings, Quiet supply.
 
+5 uA range
+----------
+
+- **Calibrate runs stalled with the range output.** With the range latch as bit 32 of the
+  sequencer's output vector, a calibrate run made no progress past the supply ramp (1 us did not
+  finish in two minutes, where it takes 3 s). d_cosim's Icarus interface does not serve an output
+  vector wider than 32 bits. The latch now leaves the wrapper on a port of its own, ahead of the
+  32-bit vector, and every control reads its expected level in reset.
+- **Compliance of 0.92% at tt in the 5 uA range.** With a full copy of the vbpc replica, its
+  cascode stack included, the main mirror sat only 52 mV beyond its vdsat at the top of the span,
+  and at a quarter density it is in weak inversion, where the current needs about 5 kT/q of drain
+  voltage rather than vdsat. The copy now shares the first section's cascode stack, which runs at
+  half density and sets vbpc about 30 mV lower, for 0.25 to 0.47% over the four corners.
+- **vbnc ran to 1.58 V at start-up in the 5 uA range.** With a doubled vbnc replica, the feeders'
+  surge while the pin still stood at the clamp's level drove the replica's PMOS to three times
+  its final current, and vbnc then fell back only by the small difference of two current sources,
+  over about 3 us. Start-up took 5.6 to 6.5 us against 5 us. The replica keeps one section in the
+  5 uA range, so XMN3 can sink twice its current and n3 sits in triode.
+- **Reference margin lost with half of XMN4.** Halving the vbnc diode for the 5 uA range left n3
+  in triode 0.1 V lower, which took vbnc down 0.11 V, the reference diode to -11 mV of margin at
+  ff_hot and the codes at 0.6 V down to 7. A long diode of its own, XMN4L (W=0.84 L=6), takes
+  XMN4's place in that range and restores 146 mV of margin at ss_cold and ff_hot.
+- **An off section's inner node stalled the solver.** With the diode copy switched at its mirror
+  gates, its inner node between two off devices floated on leakage, and a startup run at ff_hot in
+  the 20 uA range made no progress during the supply ramp. The copy is now switched at its cascode
+  gate, as the array's branches are, so the inner node rests at vdd.
+- **Start-up in the 5 uA range above 5 us.** Recorded attempts, each over the four corners on the
+  schematic with the startup bench's four cases:
+
+  1. A full copy of the diode and both replicas: 5.6 to 6.5 us, from the vbnc surge above.
+  2. One vbnc section with XMN4L, and the diode copy sharing the first section's cascode: 4.4 to
+     6.7 us. The shared cascode leaves the diode's mirror 25 mV less drain voltage, which makes it
+     more sensitive to the slow tail of vbpc.
+  3. As 2 with the copy switched at its own cascode gate: 4.2 to 5.9 us (ss_hot), the design that
+     stands. A second clamp device for the 5 uA range's lower pin voltage gave 4.2 to 6.6 us, and
+     dropping the replica's copy gave 6.4 to 7.7 us with compliance of 2.2% at ff_hot.
+
+  The tail is vbpc's. Its 11 pF against the 11 uS that the replica's stack presents at a quarter
+  density is a time constant of about 1 us, and the 2 us supply ramp case is the slowest. The row
+  startup_5u stands in the pending list with its best figure.
+- **Sink ratio near its limit in the 5 uA range.** On an earlier build of the redrawn sink, the
+  ratio's sigma over the 12 fixed samples read 0.292% at tt in the 20 uA range, because the draw of
+  each unit follows the order in which Magic lists the devices, which moves with the geometry. Over
+  150 samples it was 0.195%, and the final drawing gives 0.183% and 0.233% in the two ranges. No
+  design change was made for it; the 5 uA range has little margin at 0.25%.
+- **Yosys dropped the return from unused phase codes.** Its FSM pass re-encoded the phase one-hot
+  and kept only reachable states. The register carries fsm_encoding "none".
+- **Icarus could not force the phase register.** An enum variable can't be forced to an unused
+  code there, so the phase is plain 3-bit codes.
+- **A restart kept the trim codes.** After an unused code the next search started with leftover
+  bits. The codes now return to 16 as well.
+- **The startup bench's range case printed no figure.** The change of range at the end of the third
+  case put the final-value read on the step. It now comes 10 us later.
+- **Supply-path figures from a stale vector.** With one output missing, the loop's temporary vector
+  kept the previous branch's values. Each figure now reads its own branch's vectors.
+
 Stack margins
 -------------
+
+The table below is from the first whole circuit. The margins of this design in both ranges, at
+ss_cold with vdd at 1.47 V and at 1.62 V, are in the corners record (Corners at the crossings,
+Stack margins).
+
 
 Drain-source voltage beyond the saturation voltage, from one operating point of the analog core
 after calibration (deliver high, code 15 on branch 0, outputs at 0.6 V). The deck is the

@@ -1,11 +1,12 @@
 # Tismira datasheet
 
 Tismira is a self-calibrating bias current distributor in SKY130 with 1.8 V devices. It takes one
-10 uA reference current and sources four 20 uA currents to the analog blocks of a processor or
-accelerator die. A wide-swing cascode bias generator sets every mirror just beyond the edge of
-saturation. At power-up a sequencer compares each output in turn with a 1:2 copy of the
-reference and sets its own 5-bit trim code by successive approximation, so that each output lands
-within 2.5% of 20 uA while the shared supply carries digital switching noise. done rises two
+10 uA reference current and sources four 20 uA currents, or four 5 uA currents in its low range,
+to the analog blocks of a processor or accelerator die. A wide-swing cascode bias generator sets
+every mirror just beyond the edge of saturation. At power-up a sequencer compares each output in
+turn with a 1:2 copy of the reference (1:0.5 in the low range) and sets its own 5-bit trim code
+by successive approximation, so that each output lands within 2.5% of its nominal value while the
+shared supply carries digital switching noise. done rises two
 cycles after the calibration circuits switch off, once every output has settled, and the outputs
 stay within 1% from 0.3 V to vdd - 0.5 V.
 
@@ -39,12 +40,45 @@ from the model, except in the section of that name and the row model_agreement.
 | clk | digital in | sequencer clock | 0 to vdd, 1 MHz, through 1 kohm with 5 ns edges in the benches |
 | rst_n | digital in | reset, active low, calibration starts when it rises | 0 to vdd |
 | en | digital in | low powers the analog down, shunts iref to vss and holds the logic in reset | 0 to vdd |
-| out0 to out3 | analog out | 20 uA sourced each | loads from 0.3 V to vdd - 0.5 V |
+| range_5u | digital in | high selects the 5 uA range; followed while rst_n or en is low, held from their release | 0 to vdd, static in operation |
+| out0 to out3 | analog out | 20 uA (5 uA in the low range) sourced each | loads from 0.3 V to vdd - 0.5 V |
 | done | digital out | high once the four codes are stored and every output is within 1% of its final value | 0 to vdd, kit buffer |
 | code0 to code3 | digital out | the stored 5-bit trim codes (code0_0 to code3_4) | 0 to vdd, kit buffers |
 
 The iref pin voltage is the mean over the last 10 us of the calibrate run at tt described under
 "Outputs at done".
+
+range_5u enters through a kit buffer and a latch in the sequencer, which is transparent while the
+logic is held in reset (rst_n low or en low) and holds from the release on. The analog switches of
+the range follow the latch, so the bias lines settle in the new range during reset, and a change
+of range_5u takes effect at the next calibration: set it before rst_n or en rises, and pulse
+either to change range. Changing it while the logic runs has no effect until then.
+
+The iref pin may stand above an unpowered or ramping vdd (0.67 to 0.77 V above it with vdd at 0 V
+and the reference flowing, from the startup bench), because nothing on the pin has a junction to
+vdd. A pad with an ESD diode from the pin to vdd would conduct there, so the pin must reach the IP
+without one, or the reference must follow the supply. 1.95 V is the highest drain and gate voltage
+at which the kit's 1.8 V MOS models are valid (SkyWater SKY130 PDK documentation, "Device
+Details"), and the row startup_pin_voltage holds the pin below it and below the corner's supply.
+
+## Devices
+
+The bias generator's mirrors, diodes and replicas, the array and the sink use nfet_01v8 and
+pfet_01v8 only, and the bypass uses cap_mim_m3_1. The _lvt devices are switches whose gate drive
+is short, and the park load, which must sit near the sense node's level. No mirror or cascode
+uses one:
+
+| Device | Block | Reason |
+|---|---|---|
+| XMC2, pfet_01v8_lvt | bias generator, pin clamp | must conduct with vdd at 0 V, so the clamp holds the pin while the loop is dead; off once vbnc rises |
+| XSN0 to XSN3, nfet_01v8_lvt | steering gates to sense | drive at a 0.6 V sense node with little channel charge |
+| XSP0 to XSP3, pfet_01v8_lvt | steering gates to sense | conduct above about 0.7 V |
+| XPN0 to XPN3, XPP0 to XPP3 | steering gates to park | 13 mV drop at 20 uA, ss and 100 C |
+| XLOAD, nfet_01v8_lvt | park load | holds 20 to 80 uA between 0.55 and 0.78 V, close to the sense node |
+| XMazsn, XMazsp | comparator autozero switch | low on-resistance at ss, -20 C and 1.62 V for the loop's phase margin |
+
+The range's section switches in the bias generator, the sink and the comparator are nfet_01v8
+and pfet_01v8 transmission gates, which pass vbp, vbpc and vbnc at every corner.
 
 ## Calibration sequence
 
@@ -65,9 +99,11 @@ A second rst_n pulse restarts the search from code 16. done waits two cycles aft
 because switching the sink off drops its mirror into triode, and the gate charge that this pulls
 from the iref node dips every output for about a microsecond (see "Outputs at done").
 
-The sequencer passes a self-checking testbench of 17 cases in Icarus, which checks done at cycle 53, (`benches/logic/`), with a
-seeded behavioural model of the branches, the comparator stuck high and low and two runs without
-a reference, and a reset test that finds no unknown or floating output after reset. Through
+The sequencer passes a self-checking testbench of 30 cases in Icarus (`benches/logic/`) around a
+seeded behavioural model of the branches. It checks done at cycle 53 and the codes in both ranges,
+the range latch in reset and at release, resets during RELEASE and RECOVER, forced unused phase
+codes, the comparator stuck high and low and two runs without a reference. A reset test finds no
+unknown or floating output after reset. Through
 OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/run.sh`, 110 s in the sign-off run) it routes
 with no violation in a 100 x 100 um die, and with a 5% derate its worst setup slack is 795.8 ns
 at the slow Liberty (ss, -40 C, 1.60 V) and its worst hold slack 0.184 ns at the fast Liberty
