@@ -64,6 +64,7 @@ DATASHEET := $(BUILD)/datasheet
 datasheet: all $(PYTHON)
 	signoff sim benches/datasheet.toml compliance supply --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out $(DATASHEET)/corners
 	signoff sim benches/datasheet.toml temperature calibrate --corner tt --samples 0 -j 2 --out $(DATASHEET)/tt
+	signoff sim benches/datasheet.toml calibrate --corner tt --samples 0 --at range_5u=1 --out $(DATASHEET)/tt_5u
 	$(PYTHON) scripts/datasheet.py calibrate
 	$(PYTHON) scripts/datasheet.py curves
 

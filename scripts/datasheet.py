@@ -5,6 +5,7 @@ import pathlib
 import re
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import matplotlib
 
@@ -23,7 +24,7 @@ BRANCHES = range(4)
 CLOCK_PERIOD = 1e-6
 RELEASE_CYCLES = 2    # cal falls this many cycles before done rises
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-NODES = ["v(done)", "v(rst_n)", "v(clk)", "v(iref)", "v(xdut.xcore.sense)", "v(xdut.xcore.vbp)", "v(xdut.deliver)",
+NODES = ["v(done)", "v(rst_n)", "v(clk)", "v(range_5u)", "v(iref)", "v(xdut.xcore.sense)", "v(xdut.xcore.vbp)", "v(xdut.deliver)",
          "v(xdut.cal)", "i(vidd)"] + [f"i(vout{branch})" for branch in BRANCHES] \
     + [f"v(code{branch}_{bit})" for branch in BRANCHES for bit in range(5)]
 
@@ -149,6 +150,7 @@ def calibration(data):
     result["outputs"] = [window_mean(time, data[f"i(vout{branch})"], stop - 10e-6, stop) for branch in BRANCHES]
     own = data["i(vidd)"] - sum(data[f"i(vout{branch})"] for branch in BRANCHES)
     result["supply"] = window_mean(time, own, stop - 10e-6, stop)
+    result["iref"] = window_mean(time, data["v(iref)"], stop - 10e-6, stop)
     search = (time >= handover) & (time <= (done if done is not None else stop))
     sense = data["v(xdut.xcore.sense)"][search]
     result["sense"] = (float(numpy.min(sense)), float(numpy.max(sense)))
@@ -202,9 +204,14 @@ def model_summary(codes, errors, limit=2.5):
 
 
 # CALIBRATE RUNS AT TT
+# Run folder and nominal output of each range
+RANGES = {"20 uA": ("tt/spec/calibrate/tt", 20.0), "5 uA": ("tt_5u/spec/calibrate/tt_range_5u_1.0", 5.0)}
+RERUNS = [("typical", "20 uA"), ("no_iref", "20 uA"), ("typical", "5 uA")]
+PARALLEL_RUNS = 2
 
-def calibrate_folder():
-    return RUNS / "tt" / "spec" / "calibrate" / "tt"
+
+def calibrate_folder(range_name="20 uA"):
+    return RUNS / RANGES[range_name][0]
 
 
 def zero_iref(deck):
@@ -215,29 +222,46 @@ def zero_iref(deck):
     return deck
 
 
-def start_rerun(name, without_iref):
-    return waveform.start_rerun(calibrate_folder(), name, NODES, zero_iref if without_iref else None)
+def rerun(name, range_name):
+    """One rerun of a range's calibrate deck with more nodes saved, and the figures that it prints."""
+    folder = calibrate_folder(range_name)
+    process = waveform.start_rerun(folder, name, NODES, zero_iref if name == "no_iref" else None)
+    failed = process.wait() != 0
+    log = (folder / f"{name}.log").read_text()
+    if failed or re.search(r"(?im)^error\b", log) or not (folder / f"{name}.raw").exists():
+        raise ValueError(f"the {name} rerun failed, see {folder / name}.log")
+    figures = read_figures(folder / f"{name}.log")
+    check_nominal(figures, range_name, folder / f"{name}.log")
+    return figures
+
+
+def check_nominal(figures, range_name, path):
+    """The nominal that the deck's measurement chose from its range pin, against the range of the run."""
+    nominal = RANGES[range_name][1]
+    if figures.get("nominal_ua") != nominal:
+        raise ValueError(f"{path}: nominal_ua is {figures.get('nominal_ua')}, not {nominal:g} for the {range_name} range")
 
 
 def rerun_calibrate():
-    runs = {name: start_rerun(name, name == "no_iref") for name in ("typical", "no_iref")}
-    failed = [name for name, process in runs.items() if process.wait() != 0]
-    for name in runs:
-        log = (calibrate_folder() / f"{name}.log").read_text()
-        if name in failed or re.search(r"(?im)^error\b", log) or not (calibrate_folder() / f"{name}.raw").exists():
-            raise ValueError(f"the {name} rerun failed, see {calibrate_folder() / name}.log")
-        print(f"{name}: " + ", ".join(f"{key}={value:g}" for key, value in read_figures(calibrate_folder() / f"{name}.log").items()))
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        results = list(pool.map(lambda job: rerun(*job), RERUNS))
+    for (name, range_name), figures in zip(RERUNS, results):
+        print(f"{name}, {range_name} range: " + ", ".join(f"{key}={value:g}" for key, value in figures.items()))
 
 
-def load_run(name):
-    return read_ascii_raw(calibrate_folder() / f"{name}.raw")
+def load_run(name, range_name="20 uA"):
+    return read_ascii_raw(calibrate_folder(range_name) / f"{name}.raw")
 
 
-def describe(name, run):
-    print(f"{name}: rst_n at {run['reset'] * 1e6:.3f} us, done "
+def describe(name, range_name, run):
+    nominal = RANGES[range_name][1] * 1e-6
+    worst = max(abs(value - nominal) / nominal * 100 for value in run["outputs"])
+    print(f"{name}, {range_name} range: rst_n at {run['reset'] * 1e6:.3f} us, done "
           + ("never rises" if run["done"] is None else f"at {run['done'] * 1e6:.3f} us (cycle {run['cycles']})")
           + f", codes {run['codes']}, outputs " + ", ".join(f"{value * 1e6:.4g}" for value in run["outputs"])
-          + f" uA and supply {run['supply'] * 1e6:.4g} uA over the last 10 us, sense from {run['sense'][0]:.3f} to {run['sense'][1]:.3f} V between the handover and done")
+          + f" uA (worst {worst:.3g}% from {nominal * 1e6:g} uA), supply {run['supply'] * 1e6:.4g} uA and iref pin "
+          + f"{run['iref']:.4g} V over the last 10 us, sense from {run['sense'][0]:.3f} to {run['sense'][1]:.3f} V "
+          + "between the handover and done")
 
 
 # PLOTS
@@ -305,29 +329,45 @@ def plot_temperature(trim_temperature=27.0):
     save(figure, "datasheet_temperature")
 
 
-def plot_turn_on(data, run):
+def plot_turn_on(data, run, range_name, name):
     time = data["time"]
     done = run["done"]
+    if done is None:
+        raise ValueError(f"done never rises in the {range_name} range")
+    nominal = RANGES[range_name][1]
     worst = turn_on(data, done)
-    print(f"turn-on at tt: outputs at {worst['overlap'] * 1e6:.3f} uA in the cycle before cal falls, lowest "
-          f"{worst['lowest'] * 1e6:.3f} uA after cal falls, within 1% at {worst['settle_1pct'] * 1e6:.3f} us "
+    print(f"turn-on at tt, {range_name} range: outputs at {worst['overlap'] * 1e6:.3f} uA in the cycle before cal "
+          f"falls, lowest {worst['lowest'] * 1e6:.3f} uA ({(1 - worst['lowest'] * 1e6 / nominal) * 100:.1f}% below "
+          f"{nominal:g} uA) after cal falls, within 1% at {worst['settle_1pct'] * 1e6:.3f} us "
           f"and within 0.5% at {worst['settle_05pct'] * 1e6:.3f} us after cal falls, "
           f"{RELEASE_CYCLES * CLOCK_PERIOD * 1e6:g} us before done")
     shown = (time >= done - (RELEASE_CYCLES + 1.3) * CLOCK_PERIOD) & (time <= done + 3e-6)
-    figure, (logic, outputs) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, height_ratios=[1, 2])
+    figure, (logic, outputs, means) = plt.subplots(3, 1, figsize=(6, 6.5), sharex=True, height_ratios=[1, 2, 2])
     zoom = (time[shown] - done) * 1e6
+    # The means start one window after cal falls, so that none straddles the step.
+    settling = time[shown] >= done - RELEASE_CYCLES * CLOCK_PERIOD + 100e-9
     for offset, node in enumerate(["v(xdut.deliver)", "v(xdut.cal)", "v(done)"]):
         logic.plot(zoom, data[node][shown] + 2.2 * offset, linewidth=0.8, label=node[2:-1].replace("xdut.", ""))
     logic.set_ylabel("V (offset)")
     logic.legend(loc="upper left", ncol=3, fontsize=8)
     for branch in BRANCHES:
-        outputs.plot(zoom, data[f"i(vout{branch})"][shown] * 1e6, linewidth=0.8, label=f"out{branch}")
-    outputs.set_xlabel("time from done rising (us)")
+        current = data[f"i(vout{branch})"]
+        outputs.plot(zoom, current[shown] * 1e6, linewidth=0.8, label=f"out{branch}")
+        means.plot(zoom[settling], running_mean(time, current, 100e-9)[shown][settling] * 1e6 / nominal * 100,
+                   linewidth=0.8)
+    outputs.axhline(nominal, color="black", linewidth=0.6, linestyle="--")
     outputs.set_ylabel("output current (uA)")
     outputs.legend(loc="lower right", ncol=4, fontsize=8)
     outputs.grid(True, linewidth=0.3)
-    figure.suptitle("Outputs at done, calibrate at tt, array and sink extracted")
-    save(figure, "datasheet_turn_on")
+    means.axhspan(99, 101, color="0.85", label="within 1%")
+    means.axhspan(99.5, 100.5, color="0.7", label="within 0.5%")
+    means.set_ylim(min(98.0, worst["lowest"] * 1e6 / nominal * 100 - 1), 101.5)
+    means.set_xlabel("time from done rising (us)")
+    means.set_ylabel(f"100 ns mean, % of {nominal:g} uA")
+    means.legend(loc="lower right", fontsize=8)
+    means.grid(True, linewidth=0.3)
+    figure.suptitle(f"Outputs at done, calibrate at tt, {range_name} range, array and sink extracted")
+    save(figure, name)
 
 
 def plot_no_iref(data):
@@ -388,6 +428,8 @@ def plot_draws(found, folder):
 
 # CHARACTERISTICS TABLE
 COMMAND_BENCHES = {"logic": "RTL in Icarus", "flow": "routed sequencer, OpenROAD"}
+WHERE = re.compile(r"(\w+)((?: \w+=[^\s=]+)*)(?: sample (\d+))?")
+SETTINGS = {("range_5u", 0.0): "20 uA range", ("range_5u", 1.0): "5 uA range"}
 
 
 def limit_text(spec):
@@ -416,7 +458,7 @@ def netlist_label(run, bench):
 
 
 def read_values(path):
-    """Figures of a sign-off run by row, each with the corner or sample that made it."""
+    """Figures of a sign-off run by row, each with the corner, settings and sample that made it."""
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -433,29 +475,77 @@ def read_values(path):
     return values
 
 
+def parse_where(where):
+    """Corner, deck settings and sample of a place in values.csv, such as 'tt range_5u=1.0 sample 3'."""
+    match = WHERE.fullmatch(where)
+    if not match:
+        raise ValueError(f"place {where!r} is not 'CORNER [NAME=VALUE ...] [sample N]'")
+    settings = {}
+    for item in match[2].split():
+        name, value = item.split("=")
+        if name in settings:
+            raise ValueError(f"place {where!r} sets {name} twice")
+        try:
+            settings[name] = float(value)
+        except ValueError:
+            raise ValueError(f"place {where!r} sets {name} to {value!r}") from None
+    return match[1], settings, None if match[3] is None else int(match[3])
+
+
+def row_settings(spec):
+    """The deck settings of a row's 'at', each a single number, since a table row holds one setting."""
+    settings = {}
+    for name, value in spec.get("at", {}).items():
+        values = value if isinstance(value, list) else [value]
+        if len(values) != 1 or isinstance(values[0], (str, bool)):
+            raise ValueError(f"row {spec['name']}: the table takes one number for {name}, not {value!r}")
+        settings[name] = float(values[0])
+    return settings
+
+
+def settings_text(settings):
+    return "".join(", " + SETTINGS.get(item, f"{item[0]} = {item[1]:g}") for item in sorted(settings.items()))
+
+
 def table_rows(specs, values, netlist):
-    """One row a specification row: minimum, typical and maximum, where typical is tt or the samples' mean."""
+    """One row a specification row: minimum, typical and maximum, where typical is tt or the samples' mean.
+
+    Every place of a row must carry exactly the row's own settings, and the row must hold every
+    corner it names, or its number of samples at its one corner.
+    """
     rows = []
     for spec in specs:
         found = values.get(spec["name"])
         if not found:
             rows.append([spec["name"], spec.get("unit", ""), limit_text(spec), "to be filled", "", "", "", ""])
             continue
-        numbers = [value for _, value in found]
-        places = dict(found)
-        if len(places) != len(found):
-            raise ValueError(f"row {spec['name']}: a corner or sample appears twice")
-        sampled = {re.fullmatch(r"(\w+) sample \d+", where)[1] if re.fullmatch(r"\w+ sample \d+", where) else None
-                   for where in places}
-        if len(sampled) == 1 and None not in sampled and sampled <= set(CORNERS):
-            typical, over = f"{numpy.mean(numbers):.4g} (mean)", f"{len(found)} samples at {sampled.pop()}"
-        elif set(places) <= set(CORNERS):
-            typical = f"{places['tt']:.4g}" if "tt" in places else ""
-            over = "the four corners" if len(places) == len(CORNERS) else ", ".join(places)
+        name, settings = spec["name"], row_settings(spec)
+        corners = spec.get("corners", CORNERS)
+        places = {}
+        for where, value in found:
+            try:
+                corner, place_settings, sample = parse_where(where)
+            except ValueError as error:
+                raise ValueError(f"row {name}: {error}") from None
+            if corner not in CORNERS or place_settings != settings:
+                raise ValueError(f"row {name}: place {where!r} is not at a corner with settings {settings}")
+            if (corner, sample) in places:
+                raise ValueError(f"row {name}: {where!r} appears twice")
+            places[corner, sample] = value
+        numbers = list(places.values())
+        samples = sorted(sample for _, sample in places if sample is not None)
+        if "samples" in spec:
+            corner = corners[0] if "corners" in spec else "tt"
+            if {place for place, _ in places} != {corner} or samples != list(range(1, spec["samples"] + 1)):
+                raise ValueError(f"row {name}: expected samples 1 to {spec['samples']} at {corner}, found {sorted(found)}")
+            typical, over = f"{numpy.mean(numbers):.4g} (mean)", f"{len(numbers)} samples at {corner}"
         else:
-            raise ValueError(f"row {spec['name']}: corners and samples {sorted(places)}")
-        rows.append([spec["name"], spec.get("unit", ""), limit_text(spec), f"{min(numbers):.4g}", typical,
-                     f"{max(numbers):.4g}", over, netlist(spec["figure"].split(".")[0])])
+            if samples or sorted(place for place, _ in places) != sorted(corners):
+                raise ValueError(f"row {name}: expected the corners {corners}, found {sorted(found)}")
+            typical = f"{places['tt', None]:.4g}" if "tt" in corners else ""
+            over = "the four corners" if len(corners) == len(CORNERS) else ", ".join(corners)
+        rows.append([name, spec.get("unit", ""), limit_text(spec), f"{min(numbers):.4g}", typical,
+                     f"{max(numbers):.4g}", over + settings_text(settings), netlist(spec["figure"].split(".")[0])])
     return rows
 
 
@@ -480,14 +570,15 @@ def characteristics():
 def main(command):
     if command == "calibrate":
         rerun_calibrate()
-        for name in ("typical", "no_iref"):
-            describe(name, calibration(load_run(name)))
+        for name, range_name in RERUNS:
+            describe(name, range_name, calibration(load_run(name, range_name)))
     elif command == "curves":
         plot_compliance()
         plot_supply()
         plot_temperature()
-        typical = load_run("typical")
-        plot_turn_on(typical, calibration(typical))
+        for range_name, name in (("20 uA", "datasheet_turn_on"), ("5 uA", "datasheet_turn_on_5u")):
+            typical = load_run("typical", range_name)
+            plot_turn_on(typical, calibration(typical), range_name, name)
         plot_no_iref(load_run("no_iref"))
     elif command == "model":
         plot_model()

@@ -178,12 +178,14 @@ def test_settle_time_never_settled_fails():
 
 def calibrate_run(done=54.5e-6, codes=(24, 15, 9, 29), dips=((2e-6, 1e-6),) * 4, overlaps=(10e-6,) * 4, high=1.8):
     """A run of 75 us: rst_n at 2.2 us, clock edges at 0.5 us + k us, cal falling 2 us before done,
-    and outputs that deliver their overlap level from 1 us before cal falls, then 20 uA less a
-    triangle dip (depth, width) from cal falling."""
+    outputs that deliver their overlap level from 1 us before cal falls, then 20 uA less a
+    triangle dip (depth, width) from cal falling, and the iref pin at 0.7 V, 0.8 V from 15 us
+    after done."""
     time = numpy.arange(0, 75e-6, 5e-9)
     data = {"time": time, "v(clk)": high * (((time - 0.5e-6) % 1e-6 < 0.5e-6) & (time >= 0.5e-6)),
             "v(rst_n)": high * (time >= 2.2e-6), "v(done)": high * (time >= (done or 1.0)),
-            "v(xdut.xcore.sense)": 0.6 + 0.1 * numpy.sin(time * 1e6)}
+            "v(xdut.xcore.sense)": 0.6 + 0.1 * numpy.sin(time * 1e6),
+            "v(iref)": 0.7 + 0.1 * (time >= (done or 1.0) + 15e-6)}
     for branch, ((depth, width), overlap) in enumerate(zip(dips, overlaps)):
         start = done - 2e-6 if done else 1.0
         dip = depth * numpy.clip(1 - numpy.abs(time - start - width / 2) / (width / 2), 0, None)
@@ -201,6 +203,7 @@ def test_calibration_known_answer():
     assert run["codes"] == [24, 15, 9, 29]
     assert run["outputs"] == pytest.approx([20e-6] * 4, rel=1e-9)
     assert run["supply"] == pytest.approx(30e-6, rel=1e-9)
+    assert run["iref"] == pytest.approx(0.75, rel=1e-3)
 
 
 def test_calibration_late_done():
@@ -212,6 +215,7 @@ def test_calibration_without_done():
     assert run["done"] is None and run["cycles"] is None
     assert run["outputs"] == pytest.approx([0] * 4, abs=1e-12)
     assert run["supply"] == pytest.approx(30e-6, rel=1e-9)
+    assert run["iref"] == pytest.approx(0.7, rel=1e-9)
 
 
 def test_calibration_code_between_rails_fails():
@@ -233,6 +237,18 @@ def test_calibration_missing_code_fails():
     del data["v(code3_4)"]
     with pytest.raises(KeyError):
         datasheet.calibration(data)
+
+
+@pytest.mark.parametrize("range_name, nominal", [("20 uA", 20.0), ("5 uA", 5.0)])
+def test_nominal_of_each_range(range_name, nominal):
+    datasheet.check_nominal({"nominal_ua": nominal}, range_name, "run.log")
+
+
+@pytest.mark.parametrize("range_name, figures", [("20 uA", {"nominal_ua": 5.0}), ("5 uA", {"nominal_ua": 20.0}),
+                                                 ("5 uA", {"cycles": 53.0})])
+def test_nominal_of_the_other_range_fails(range_name, figures):
+    with pytest.raises(ValueError):
+        datasheet.check_nominal(figures, range_name, "run.log")
 
 
 # OUTPUTS AT DONE
@@ -334,24 +350,48 @@ def test_draws_plot(tmp_path):
 SPECS = [{"name": "accuracy", "figure": "calibrate.error_pct", "max": 2.5, "unit": "%"},
          {"name": "accuracy_mismatch", "figure": "calibrate.error_pct", "max": 2.5, "unit": "%", "samples": 3},
          {"name": "model_agreement", "figure": "model.code_error", "max": 1, "unit": "code"},
-         {"name": "compliance_mismatch", "figure": "compliance.compliance_pct", "max": 1, "unit": "%", "samples": 2}]
+         {"name": "compliance_mismatch", "figure": "compliance.compliance_pct", "max": 1, "unit": "%", "samples": 2,
+          "corners": ["ss_cold"]},
+         {"name": "accuracy_5u", "figure": "calibrate.error_pct", "max": 2.5, "unit": "%", "at": {"range_5u": 1}},
+         {"name": "accuracy_5u_mismatch", "figure": "calibrate.error_pct", "max": 2.5, "unit": "%", "samples": 3,
+          "at": {"range_5u": 1}},
+         {"name": "supply_rejection", "figure": "supply.psrr_ua_per_v", "max": 2, "unit": "uA/V"},
+         {"name": "supply_rejection_5u", "figure": "supply.psrr_ua_per_v", "max": 0.5, "unit": "uA/V", "at": {"range_5u": 1}},
+         {"name": "function_typical", "figure": "calibrate.error_pct", "max": 2.5, "unit": "%", "corners": ["tt"]}]
+
+
+def table(path):
+    return datasheet.table_rows(SPECS, datasheet.read_values(path), lambda bench: bench)
 
 
 def test_table_known_answer():
-    rows = datasheet.table_rows(SPECS, datasheet.read_values(CASES / "datasheet_values.csv"), lambda bench: bench)
+    rows = table(CASES / "datasheet_values.csv")
     assert rows[0] == ["accuracy", "%", "at most 2.5", "0.2", "0.4", "0.9", "the four corners", "calibrate"]
     assert rows[1] == ["accuracy_mismatch", "%", "at most 2.5", "0.3", "0.6333 (mean)", "1.1", "3 samples at tt", "calibrate"]
     assert rows[2][:4] == ["model_agreement", "code", "at most 1", "to be filled"]
     assert rows[3] == ["compliance_mismatch", "%", "at most 1", "0.35", "0.385 (mean)", "0.42", "2 samples at ss_cold", "compliance"]
+    assert rows[8] == ["function_typical", "%", "at most 2.5", "0.4", "0.4", "0.4", "tt", "calibrate"]
+
+
+def test_table_rows_in_each_range():
+    rows = table(CASES / "datasheet_values.csv")
+    assert rows[4] == ["accuracy_5u", "%", "at most 2.5", "0.3", "1.2", "1.9", "the four corners, 5 uA range", "calibrate"]
+    assert rows[5] == ["accuracy_5u_mismatch", "%", "at most 2.5", "0.8", "1.3 (mean)", "2", "3 samples at tt, 5 uA range",
+                       "calibrate"]
+    assert rows[6] == ["supply_rejection", "uA/V", "at most 2", "0.69", "0.82", "1.22", "the four corners", "supply"]
+    assert rows[7] == ["supply_rejection_5u", "uA/V", "at most 0.5", "0.19", "0.23", "0.27", "the four corners, 5 uA range",
+                       "supply"]
 
 
 def test_table_rows_in_reverse_order(tmp_path):
     lines = (CASES / "datasheet_values.csv").read_text().splitlines(True)
     path = tmp_path / "values.csv"
     path.write_text(lines[0] + "".join(reversed(lines[1:])))
-    rows = datasheet.table_rows(SPECS, datasheet.read_values(path), lambda bench: bench)
+    rows = table(path)
     assert rows[0][3:6] == ["0.2", "0.4", "0.9"]
     assert rows[1][3:6] == ["0.3", "0.6333 (mean)", "1.1"]
+    assert rows[4][3:6] == ["0.3", "1.2", "1.9"]
+    assert rows[7][3:6] == ["0.19", "0.23", "0.27"]
 
 
 @pytest.mark.parametrize("garble", [("accuracy,tt,0.4,", "accuracy,tt,0.4.1,"),
@@ -359,11 +399,41 @@ def test_table_rows_in_reverse_order(tmp_path):
                                     ("accuracy,ss_cold,0.9", "accuracy,tt,0.9"),
                                     ("accuracy,ss_cold,0.9", "accuracy,fast,0.9"),
                                     ("accuracy,tt,0.4,", "accuracy,,0.4,"),
+                                    ("accuracy,tt,0.4,", "accuracy,tt range_5u=1.0,0.4,"),
                                     ("ss_cold sample 2", "tt sample 2"),
-                                    ("ss_cold sample 2", "fast sample 2")])
+                                    ("ss_cold sample 2", "fast sample 2"),
+                                    ("ss_cold sample 2", "ss_cold sample 3"),
+                                    ("accuracy_5u,tt range_5u=1.0,", "accuracy_5u,tt,"),
+                                    ("accuracy_5u,tt range_5u=1.0,", "accuracy_5u,tt range_5u=0.0,"),
+                                    ("accuracy_5u,tt range_5u=1.0,", "accuracy_5u,tt range_5u=one,"),
+                                    ("accuracy_5u,tt range_5u=1.0,", "accuracy_5u,tt range_5u1.0,"),
+                                    ("accuracy_5u,tt range_5u=1.0,", "accuracy_5u,tt range_5u=1.0 range_5u=1.0,"),
+                                    ("accuracy_5u,ss_cold range_5u=1.0", "accuracy_5u,tt range_5u=1.0"),
+                                    ("tt range_5u=1.0 sample 2", "tt sample 2 range_5u=1.0"),
+                                    ("tt range_5u=1.0 sample 2", "tt sample 2"),
+                                    ("supply_rejection_5u,ss_hot range_5u=1.0", "supply_rejection_5u,ss_hot range_5u=1.0 sample 1")])
 def test_table_garbled_values_fail(tmp_path, garble):
     with pytest.raises(ValueError):
-        datasheet.table_rows(SPECS, datasheet.read_values(garbled(tmp_path, "datasheet_values.csv", garble)), lambda bench: bench)
+        table(garbled(tmp_path, "datasheet_values.csv", garble))
+
+
+@pytest.mark.parametrize("missing", ["accuracy,ss_hot,", "accuracy_5u,ff_hot range_5u=1.0,", "tt range_5u=1.0 sample 3",
+                                     "compliance_mismatch,ss_cold sample 1,"])
+def test_table_missing_entry_fails(tmp_path, missing):
+    lines = (CASES / "datasheet_values.csv").read_text().splitlines(True)
+    kept = [line for line in lines if missing not in line]
+    assert len(kept) == len(lines) - 1
+    path = tmp_path / "values.csv"
+    path.write_text("".join(kept))
+    with pytest.raises(ValueError):
+        table(path)
+
+
+@pytest.mark.parametrize("at", [{"range_5u": [0, 1]}, {"range_5u": "high"}])
+def test_table_needs_one_setting(at):
+    specs = [dict(SPECS[4], at=at)]
+    with pytest.raises(ValueError):
+        datasheet.table_rows(specs, datasheet.read_values(CASES / "datasheet_values.csv"), lambda bench: bench)
 
 
 def test_netlist_from_run_folders(tmp_path):
