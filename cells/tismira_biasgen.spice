@@ -7,32 +7,34 @@ XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * FEEDERS ON VBN
 * Each device from here to the vbnc replica alone sets a margin of all four branches, which
 * calibration cannot see. The figures beside them are the largest move of any margin that 3 sigma
-* of the device's threshold makes at the four corners, against a quarter of that margin.
-XMF1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=14 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19 $ 10 uA, a copy of the reference for half a branch; 3.9 mV of margin per mV, 3 sigma 1.7 mV against 12.5 mV
-XMF2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ 5 uA, L=7 tracks the reference within 1% and keeps its gate-drain capacitance off the pin; 3.9 mV per mV, 3 sigma 4.8 mV against 16 mV
+* of the device's threshold makes at the four corners, against a quarter of that margin. A group of
+* equal fingers in one role counts with its total area, with the 5 uA section's copies in that range,
+* and the 5 uA figure follows the 20 uA one.
+XMF1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=14 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19 $ 10 uA, a copy of the reference for half a branch; 3.9 mV of margin per mV, 3 sigma 1.7 mV against 12.5 mV; 5 uA: 1.1 mV against 22 mV
+XMF2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ 5 uA, L=7 tracks the reference within 1% and keeps its gate-drain capacitance off the pin; 3.9 mV per mV, 3 sigma 4.8 mV against 16 mV; 5 uA: 3.7 mV against 22 mV
 
 * VBP LOW-VOLTAGE CASCODE DIODE
 * The diode is half a branch, two fingers of the main mirror and nine trim units, so that it holds
 * the branch's own mix of L=1 and L=5 devices and a trimmed output keeps its value over temperature.
 * Nine units rather than eight put the codes near 15, because the feeder, with its drain at vbp,
 * runs about 3% above the reference.
-XMP1_0 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ main mirror finger; 2 mV of sink margin per mV through vbnc, 3 sigma 11.1 mV against 12.5 mV
+XMP1_0 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ main mirror finger; with XMP1_1, 4.2 mV of sink margin per mV through vbnc, 3 sigma 16.1 mV against 12.4 mV, 1.3 times the allowance; 5 uA: 5.3 mV against 22 mV
 XMP1_1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
-XMP1_U p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ nine W=2 L=5 trim units; 3 sigma 1.8 mV moves the calibration cascode 21 mV against 117 mV
-XMP2 vbp vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA/um like the array cascodes; 3 sigma 15.5 mV moves the calibration cascode 26 mV against 117 mV
+XMP1_U p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ nine W=2 L=5 trim units; 3 sigma 1.8 mV moves the calibration cascode 21 mV against 117 mV; 5 uA: 2 mV against 50 mV
+XMP2 vbp vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA/um like the array cascodes; 3 sigma 15.5 mV moves the sink cascode 7.7 mV against 67 mV; 5 uA: 2.1 mV against 93 mV
 
 * VBPC REPLICA
 * The mirror replica has the diode's mix at about 0.87 of its density, so its drain sits just
 * under the knee, and the cascode replica adds the rest of the margin. Its L=1 part is two pairs of
 * main mirror fingers in series, for four times the gate area at the same density.
-XMP3_S0 p3_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67 $ W=10.6 fingers re-centre the stack; 2.1 mV of margin per mV, 3 sigma 6 mV against 16 mV
+XMP3_S0 p3_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67 $ W=10.6 fingers re-centre the stack; 2.1 mV of margin per mV, 3 sigma 6 mV against 16 mV; 5 uA: 2.6 mV against 22 mV
 XMP3_S1 p3 vbp p3_1 vdd sky130_fd_pr__pfet_01v8 w=21.2 l=1 nf=2 ad=4.611 as=4.611 pd=32.67 ps=32.67
-XMP3_U p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61 $ eight units; 0.7 mV per mV, 3 sigma 1.4 mV against 16 mV
+XMP3_U p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61 $ eight units; 0.7 mV per mV, 3 sigma 1.4 mV against 16 mV; 5 uA: 0.7 mV against 22 mV
 * The cascode replica is six equal L=0.25 devices in series, which keeps the cascode's short-channel
 * threshold with 7.2 um2 of gate against 0.105 um2 for one minimum device. Each runs with a sixth of
 * the drain bias and little of the short device's DIBL, so the stack needs W=4.8 rather than six
 * times 0.42 to hold vbpc, and was centred for compliance at ss_hot.
-XMP4_0 p4_1 vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ bulk at vdd for the body effect; 0.8 mV of margin per mV, 3 sigma 5.8 mV against 16 mV
+XMP4_0 p4_1 vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ bulk at vdd for the body effect; 0.8 mV of margin per mV, 3 sigma 5.8 mV against 16 mV; 5 uA: 5.2 mV against 22 mV
 XMP4_1 p4_2 vbpc p4_1 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMP4_2 p4_3 vbpc p4_2 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMP4_3 p4_4 vbpc p4_3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
@@ -44,14 +46,14 @@ XMP4_5 vbpc vbpc p4_5 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392
 * mV of this replica's threshold, so its L=1 part is four groups of three fingers in series. The
 * stack, deep in saturation, drifts against the diode with temperature, so twelve units rather
 * than four carry the rest of the current, which keeps the output drift near its old value.
-XMP5_S0 p5_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16 $ W=9.5 fingers; 2.5 mV of margin per mV, 3 sigma 4.3 mV against 12.5 mV
+XMP5_S0 p5_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16 $ W=9.5 fingers; 2.5 mV of margin per mV, 3 sigma 4.3 mV against 12.5 mV; 5 uA: 2.6 mV against 37 mV
 XMP5_S1 p5_2 vbp p5_1 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
 XMP5_S2 p5_3 vbp p5_2 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
 XMP5_S3 vbnc vbp p5_3 vdd sky130_fd_pr__pfet_01v8 w=28.5 l=1 nf=3 ad=5.51 as=5.51 pd=39.16 ps=39.16
-XMP5_U vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77 $ twelve units; 2 mV per mV, 3 sigma 3.2 mV against 12.5 mV
+XMP5_U vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77 $ twelve units; 2 mV per mV, 3 sigma 3.2 mV against 12.5 mV; 5 uA: 2.2 mV against 37 mV
 XMN4 vbnc gn n3 vss sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 2.8 uA/um against 0.5 in the reference cascode; 0.8 mV per mV, 3 sigma 6 mV against 12.5 mV
-XMN4L vbnc gl n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the 5 uA range's diode, long for the 0.1 V more that n3 in triode needs
-XMN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=23.5 l=14 nf=5 ad=4.089 as=4.089 pd=29.94 ps=29.94 $ sets the reference margin; 2.7 mV per mV, 3 sigma 1.6 mV against 12.5 mV
+XMN4L vbnc gl n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the 5 uA range's diode, long for the 0.1 V more that n3 in triode needs; 0.8 mV per mV, 3 sigma 3.7 mV against 37 mV
+XMN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=23.5 l=14 nf=5 ad=4.089 as=4.089 pd=29.94 ps=29.94 $ sets the reference margin; 2.7 mV per mV, 3 sigma 1.6 mV against 12.5 mV; 5 uA: 0.3 mV against 37 mV
 
 * 5 UA SECTION
 * A copy of the vbp diode, switched as the array's branches are, by its cascode gate between vdd
