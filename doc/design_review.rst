@@ -275,8 +275,11 @@ and the work that closes them is the model's comparison on mismatch, which is no
        (E8). Measured on the margin at four corners, the mirror replica's L=1 finger (XMP3_0, 3
        sigma moved the trim unit margin 14.8 mV against a quarter margin of 12.8 mV at ss_cold)
        and the vbnc replica's (XMP5_0, 27 mV against 13 mV at ff_hot) also failed, though
-       compliance barely saw them, and are now series stacks. The vbp diode's fingers pass at
-       11.1 mV against 12.5 mV.
+       compliance barely saw them, and are now series stacks. The vbp diode's two L=1 fingers,
+       counted one at a time, passed at 11.1 mV against 12.5 mV. Counted as one group, as the
+       rule means, they move the sink margin 16.1 mV against 12.4 mV at ff_hot (1.29) in the 20 uA
+       range and stand in the pending list. In the 5 uA range every shared device is at 0.24 or
+       below (scripts/shared_rule.py, figures beside each device).
      - Project row compliance_mismatch (in CI now), and compliance_5u_mismatch with the range.
    * - P4
      - en also starts a calibration, so a range read when rst_n rises misses a change made

@@ -207,6 +207,14 @@ Testbenches
   The tail is vbpc's. Its 11 pF against the 11 uS that the replica's stack presents at a quarter
   density is a time constant of about 1 us, and the 2 us supply ramp case is the slowest. The row
   startup_5u stands in the pending list with its best figure.
+- **vbp diode's fingers above the shared-bias rule.** Re-measured on this design with the gate
+  offsets of ``scripts/shared_rule.py`` on copies of the compliance runs (schematic, four corners,
+  both ranges), the diode's two L=1 fingers counted as one 21 um2 group move the sink and
+  reference-diode margins by 16.1 mV at 3 sigma against 12.4 mV at ff_hot, 1.29 of the rule in
+  the 20 uA range (1.12 to 1.29 over the corners). The earlier 0.89 counted one finger. vbp sets
+  vbnc through the vbnc replica at 4.2 mV of margin per mV. Not resized yet: about 1.7 times the
+  group's area at the same density would pass. In the 5 uA range, with the section's copies, it
+  is 0.24.
 - **Sink ratio near its limit in the 5 uA range.** On an earlier build of the redrawn sink, the
   ratio's sigma over the 12 fixed samples read 0.292% at tt in the 20 uA range, because the draw of
   each unit follows the order in which Magic lists the devices, which moves with the geometry. Over
