@@ -215,6 +215,21 @@ Testbenches
   vbnc through the vbnc replica at 4.2 mV of margin per mV. Not resized yet: about 1.7 times the
   group's area at the same density would pass. In the 5 uA range, with the section's copies, it
   is 0.24.
+- **Start-up in the 5 uA range missed at a crossing.** With typical devices and the passives high
+  it took 5.12 us against 5 us, in the crossing record. It stands with the row startup_5u.
+- **20 uA calibration fails below 1.50 V at ss_cold.** At 1.47 V the sense steering gate's NMOS
+  sees 0.789 V of gate against a 0.791 V threshold and carries 2.5 of the branch's 20 uA, the
+  PMOS the rest, which lifts the branch drain to 1.29 V and drops the calibration cascode 110 mV
+  into triode. The branch reads low, is trimmed up (code 20) and delivers 5.2% high. The knee lies
+  between 1.55 and 1.50 V, inside the 150 mV below the range that the bias generator is sized
+  for, so it stands in the pending list. The 5 uA range holds its codes to 1.40 V.
+- **Margins deck landed on the wrong code.** The first margin script ran ngspice without the
+  start-up file that signoff writes, which sets the kit's compatibility mode, and its search gave
+  code 20 where the run gave 21. It now uses the run's own start-up file and fails if its codes
+  differ from the run's.
+- **Crossing verdicts mixed the ranges.** With the range on the command line, signoff holds every
+  row against both ranges' runs, so its log reads supply_rejection_5u as missed on 20 uA runs. The
+  crossing tables take each run's figures from values.csv, and the script says so.
 - **Sink ratio near its limit in the 5 uA range.** On an earlier build of the redrawn sink, the
   ratio's sigma over the 12 fixed samples read 0.292% at tt in the 20 uA range, because the draw of
   each unit follows the order in which Magic lists the devices, which moves with the geometry. Over
