@@ -31,9 +31,11 @@ vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_source clk 1k
 ven en_source 0 pwl(0 0 2u 0 2.005u {vdd})
 ren en_source en 1k
-* range_5u = 1 selects the 5 uA range.
+* range_5u = 1 selects the 5 uA range. The pin is set at 1.9 us, in reset, after the supply ramp:
+* its buffer crossing the bridge threshold on the ramp put a logic event where the analog solver
+* then stepped back, which d_cosim's Icarus interface refuses as a time reversal (ss_cold).
 .param range_5u=0
-vrange range_source 0 {range_5u * vdd}
+vrange range_source 0 pwl(0 0 1.9u 0 1.905u {range_5u * vdd})
 rrange range_source range_5u 1k
 vrst rst_source 0 pwl(0 0 2.2u 0 2.205u {vdd})
 rrst rst_source rst_n 1k

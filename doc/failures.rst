@@ -223,6 +223,11 @@ Testbenches
   into triode. The branch reads low, is trimmed up (code 20) and delivers 5.2% high. The knee lies
   between 1.55 and 1.50 V, inside the 150 mV below the range that the bias generator is sized
   for, so it stands in the pending list. The 5 uA range holds its codes to 1.40 V.
+- **Icarus refused a time reversal in the 5 uA calibrate run at ss_cold.** The range pin's buffer,
+  powered by the ramping supply, crossed the input bridge's threshold at 1.02 us, and the analog
+  solver then stepped back 0.16 ns behind that logic event, which d_cosim's Icarus interface
+  refuses ("time reversal ... in Icarus Shim VPI"). It happened with and without KLU. The bench
+  now sets the pin at 1.9 us, after the ramp and still in reset, which the range latch follows.
 - **Margins deck landed on the wrong code.** The first margin script ran ngspice without the
   start-up file that signoff writes, which sets the kit's compatibility mode, and its search gave
   code 20 where the run gave 21. It now uses the run's own start-up file and fails if its codes

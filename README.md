@@ -2,9 +2,10 @@
 
 Tismira is a self-calibrating bias current distributor for the analog blocks of a processor or
 AI accelerator die, in SKY130 with 1.8 V devices. It takes one 10 uA reference and delivers four
-20 uA PMOS source currents. At power-up each output is compared with a 1:2 copy of the reference
-and trimmed by its own 5-bit code to within 2.5% of 20 uA, while the shared supply carries digital
-switching noise. The search takes cycles 6 to 49 after the reset release, the outputs take over
+20 uA PMOS source currents, or four 5 uA currents with range_5u high. At power-up each output is
+compared with a 1:2 copy of the reference (1:0.5 in the 5 uA range) and trimmed by its own 5-bit
+code to within 2.5% of its nominal value, while the shared supply carries digital switching
+noise. The search takes cycles 6 to 49 after the reset release, the outputs take over
 at cycle 50, cal switches the sink and the comparator off at cycle 51, and done rises at cycle 53,
 once every output has settled. Its bias lines come from a wide-swing cascode bias generator, which places every
 mirror just beyond the edge of saturation so that the cascoded outputs keep their output
@@ -91,8 +92,12 @@ trims each output at its corner's temperature and runs it at the other end of -2
 before the vbp diode was made a scaled copy of one branch, a branch moved -3.7% and +2.9% at tt.
 
 Each bench also ran once at the crossings of the ranges (fast devices at 100 C and 1.62 V, slow
-devices at -20 C and 1.98 V, typical devices with the passives high and low), outside CI; every
-row was met there, and `doc/corners.rst` has the table and the commands.
+devices at -20 C and 1.98 V, typical devices with the passives high and low), in both ranges,
+outside CI, on commit 3152fcc of this design. Every row was met there except startup_5u with the
+passives high (5.12 us), and `doc/corners.rst` has the table and the commands, with the stack
+margins at ss_cold and 1.47 V and the codes below the supply range. The 20 uA range's codes move
+between 1.55 and 1.50 V at ss_cold, where the sense steering gate runs out of drive, and that
+shortfall stands in the pending list.
 
 One calibrate run with the extracted blocks took 179 to 192 s on one thread within the sign-off
 run above (times from the run folders), on 8 cores shared with other work. `.ci/run` on the fresh
@@ -100,8 +105,9 @@ clone took 18 min 37 s, of which the rows of `signoff/tismira.toml` took 1006 s 
 faults 32 s. The rows that are not met, and the parts of the specification and the architecture
 that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-The plot below is the calibrate run at ss_cold of that sign-off run, with the array and the sink
-extracted (made by `scripts/waveform.py ss_cold build/signoff/tismira`, which reruns the run
+The plot below is the calibrate run at ss_cold in the 20 uA range of the sign-off of the 20 uA
+design before the 5 uA range (commit a841642), with the array and the sink extracted, and has not
+been remade on this design (made by `scripts/waveform.py ss_cold build/signoff/tismira`, which reruns the run
 folder's deck with more nodes saved). The sense node is held at vss until the first branch is
 steered onto it at 7.5 us. At each evaluate cycle sense leaves the trip point, up when the branch
 is above the sink and down when it is below, and the autozero cycle brings it back. The four
@@ -136,13 +142,16 @@ runs the model bench at each corner and writes `doc/yield.rst`:
 The yield, the worst draw and the step come from the model alone. The step at ss_cold misses
 the array's budget of 0.4 LSB and stands in the pending list.
 
-The sequencer's testbench (`benches/logic/tismira_cal_tb.sv`) runs 17 cases around a seeded
+The sequencer's testbench (`benches/logic/tismira_cal_tb.sv`) runs 30 cases around a seeded
 behavioural model of the branches, in which the comparator's answer is unknown unless exactly
 one branch is on sense with the autozero open. It checks the final codes against an ideal
-search, done at cycle 53 with cal low from cycle 51, the codes stable from deliver on, every branch connected to sense or
-park before deliver, a second reset pulse, en low mid-search, the comparator stuck high and low,
-and two runs without a reference. The reset test starts with every input unknown and counts the
-outputs that are unknown or floating after reset. `flow/run.sh` takes the sequencer through
+search in both ranges, done at cycle 53 with cal low from cycle 51, the codes stable from deliver
+on, every branch connected to sense or park before deliver, a second reset pulse, en low
+mid-search, the range latch followed in reset and frozen at release, en and rst_n pulses with a
+change of range, resets during RELEASE and RECOVER, forced unused phase codes, the comparator
+stuck high and low, and two runs without a reference. The reset test starts with every input but
+range_5u unknown (a static pin, tied before power-up) and counts the outputs, range_latched
+among them, that are unknown or floating after reset. `flow/run.sh` takes the sequencer through
 OpenROAD-flow-scripts on sky130_fd_sc_hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty, a 5% derate and a 1 MHz clock. The kit has no Liberty at 1.98 V, so the fast
 corner stops 30 mV short of the highest supply. In the sign-off run the flow took
@@ -156,7 +165,8 @@ The planted faults of `signoff/tismira.toml` and their catches:
 |---|---|---|
 | bypass_vbpc_to_vss | the vbpc bypass capacitor's plate on vss instead of vdd | supply_rejection (11.4 uA/V at ss_cold) |
 | trim_row_wrong_bit | a trim row drawn and written with bit 3 where bit 4 belongs, so bit 4 has 12 units and bit 3 has 12; LVS matches and calibration still lands near 20 uA, at codes 4 higher | model_agreement (4 codes at every corner) |
-| cal_decision_sign | the sequencer clears a bit when the branch is below the sink | logic_bench (32 failures) |
+| cal_decision_sign | the sequencer clears a bit when the branch is below the sink | logic_bench (FAULT_LOGIC failures) |
+| section_switch_polarity | the gate switch of the vbpc replica's 5 uA section wired to the inverted range, so the section is on in the 20 uA range and off in the 5 uA range | compliance_5u (FAULT_COMP at ff_hot) |
 | sink_cascode_via_missing (tismira_refsink) | a missing via on the sink's cascode | LVS of the drawn sink |
 
 ## Layout
@@ -165,9 +175,12 @@ The planted faults of `signoff/tismira.toml` and their catches:
 `make` runs it into `build/gds/`. The array (71.2 x 85.9 um, 6114 um2, 270 devices with the
 dummies, 1291 fF of wiring) places the four branches' main mirror fingers and trim units in
 common centroid with a shorted dummy at each row end, and each branch's switches and cascodes in
-a block below its own columns. The sink (100.4 x 33.9 um, 3403 um2, 139.6 fF of wiring) places
-its reference diode and 1:2 sink as two palindromic rows of W=4 L=14 units with end dummies,
-inside a p-tap guard ring. Both pass the kit's KLayout DRC deck, Magic's full rules, LVS and a
+a block below its own columns. The sink (110.1 x 34.3 um, 3774 um2, 203.8 fF of wiring) places
+its reference diode R, the sink half K and the joining half J as two rows of W=4 L=14 units in
+the order KJRJRKRJKRKJKJR, the second row the mirror of the first, with end dummies, inside a
+p-tap guard ring. R, J and K each have their centroid at the middle of the pair of rows, so a
+linear gradient moves R against J and K (20 uA range) and R and J against K (5 uA range) alike.
+Its four cascodes stand in one island beside the ring. Both pass the kit's KLayout DRC deck, Magic's full rules, LVS and a
 capacitance-only extraction in the sign-off runs above. The pictures are made from the GDS by
 `scripts/layout_png.py`.
 
@@ -185,7 +198,9 @@ make check         # builds everything, runs the project's tests and the sign-of
 ```
 
 `make calibrate` prints the four output currents (`branchN_ua`), the final codes (`codeN`), the
-cycle of done (`cycles`), the worst error and the supply current.
+cycle of done (`cycles`), the worst error and the supply current. `signoff sim
+signoff/tismira.toml calibrate --corner tt --samples 0 --at range_5u=1` does the same in the 5 uA
+range.
 
 Longer runs stay outside CI and are make targets: `make yield` (the model at the four corners,
 into `doc/yield.rst`, about a minute), `make quiet-supply` (the whole circuit at ss_cold with the
@@ -212,12 +227,12 @@ the design is incomplete.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; tismira_analog (the analog core) and tismira (core, sequencer and kit buffers) are the levels above |
-| rtl/ | the calibration sequencer in SystemVerilog, and the wrapper that gives d_cosim one input and one output vector |
+| rtl/ | the calibration sequencer in SystemVerilog, and the wrapper that gives d_cosim one input vector and two output vectors (d_cosim takes no vector wider than 32 bits) |
 | benches/ | ngspice testbenches, each measurement in benches/measure/; the model's block runs (benches/model/), the sequencer's testbench and reset test (benches/logic/), and the configuration of the datasheet's runs outside CI (benches/datasheet.toml) |
 | model/ | the Python model, its sign-off bench, the Avt measurement and the yield record |
 | flow/ | the OpenROAD flow script of the sequencer, its constraints and its report reader |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, the model and the report readers on inputs with known answers (cases in tests/cases/), and the planted faults' patches (tests/faults/) |
 | layout/ | the layout script of the output array and the reference sink |
-| doc/ | the datasheet, the model's yield record, design review table, failure notes, the corners at the crossings, plots and layout pictures |
-| scripts/ | the waveform plot of a calibrate run, the datasheet's curves and table, the layout pictures and the crossing runs |
+| doc/ | the datasheet, the model's yield record, the budgets of the 5 uA range, design review table, failure notes, the corners at the crossings with the stack margins and the low-supply record, plots and layout pictures |
+| scripts/ | the waveform plot of a calibrate run, the datasheet's curves and table, the layout pictures, the crossing runs, the stack margins and the shared-bias rule's gate offsets |

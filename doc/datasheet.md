@@ -166,12 +166,10 @@ at the same corner.
 
 ![Output current against output voltage](datasheet_compliance.png)
 
-Each output is trimmed by a DC trim search and then swept from 0.3 V to vdd - 0.5 V. The largest
-move is 0.47% at ff_hot (0.41% at tt, 0.38% at ss_cold, 0.33% at ss_hot), with codes 14 at tt and
-ff_hot and 15 at ss_cold and ss_hot. Before the shared bias devices were sized for matching the
-moves were 0.52, 0.49, 0.34 and 0.61%. Over the 12 fixed-seed mismatch samples at ss_cold the
-largest move is 0.30 to 0.43% (row compliance_mismatch in the sign-off run), against 0.32 to 0.87%
-before the resize. Made by the compliance bench of `build/datasheet/corners` at the four corners.
+Each output is trimmed by a DC trim search and then swept from 0.3 V to vdd - 0.5 V, in the 20 uA
+range. The largest move is 0.466% at ff_hot (0.412% at tt, 0.381% at ss_cold, 0.332% at ss_hot),
+with code 15 at ff_hot. Made by the compliance bench of `build/datasheet/corners`. The 5 uA range
+and the mismatch samples are in the table above.
 
 ### Supply rejection against frequency
 
@@ -185,34 +183,51 @@ limit of 2 uA/V. It peaks near 1 MHz. Made by the supply bench of `build/datashe
 
 ![Output current against temperature](datasheet_temperature.png)
 
-The outputs are trimmed at 27 C by a DC trim search at tt (code 14) and then swept from -20 to
-100 C with the codes held. The largest move from the trimmed value is 0.037%. Made by the temperature bench of
+The outputs are trimmed at 27 C by a DC trim search at tt (20 uA range) and then swept from -20 to
+100 C with the codes held. The largest move from the trimmed value is 0.080%, to 19.884 uA at
+100 C. Made by the temperature bench of
 `build/datasheet/tt` (`benches/temperature.sp`).
 
 ### Calibration waveform
 
 ![Calibrate run at ss_cold](calibrate_ss_cold.png)
 
-The whole circuit at ss_cold, from the calibrate run of the sign-off run above, rerun with more
-nodes saved and plotted by `scripts/waveform.py ss_cold build/signoff/tismira`. The sense node
+The whole circuit at ss_cold in the 20 uA range, from the calibrate run of the sign-off of the 20 uA
+design before the 5 uA range was added (commit a841642), rerun with more nodes saved and plotted
+by `scripts/waveform.py ss_cold build/signoff/tismira`. It has not been remade on this design. The sense node
 leaves the trip point at each evaluate cycle, up when the branch is above the sink and down when
 it is below, and the autozero cycle brings it back. cal falls at cycle 51, done rises at cycle 53
 (54.5 us), and the outputs settle at 20.06 uA with code 15.
 
 ### Outputs at done
 
-![Outputs at done](datasheet_turn_on.png)
+![Outputs at done, 20 uA range](datasheet_turn_on.png)
+
+![Outputs at done, 5 uA range](datasheet_turn_on_5u.png)
 
 In cycle 50 the output cascodes close while the calibration cascodes still conduct, so each
-branch is shared between its pin and the park load, and every output gives 10.03 uA. When cal
-falls at cycle 51 the outputs step to 20 uA, then sag to 18.10 uA (9% low) as the sink switches
-off and its mirror's gate charge pulls the iref node. They are within 1% of their final value
-1.12 us after cal falls and within 0.5% after 1.23 us. done rises 2 us after cal falls, and from
-then on no 100 ns mean of an output leaves its final value by more than 0.15% (done_settled at
-tt). Each figure is taken on the output current averaged over 100 ns, because the aggressor's
-edges reach the pins through their capacitance as spikes that carry no net charge, and what is
-left after done is the 50 mV supply steps of the aggressor. Made by the rerun of the calibrate
-deck of `build/datasheet/tt` with more nodes saved (`scripts/datasheet.py calibrate`).
+branch is shared between its pin and the park load. When cal falls at cycle 51 the outputs step to
+their full current, then sag as the sink switches off and its mirror's gate charge pulls the iref
+node. done rises 2 us after cal falls. Each figure is taken on the output current averaged over
+100 ns, because the aggressor's edges reach the pins through their capacitance as spikes that
+carry no net charge. The figures below are the worst branch at tt, from the reruns of the
+calibrate decks of `build/datasheet/tt` and `build/datasheet/tt_5u` with more nodes saved
+(`scripts/datasheet.py calibrate`, array and sink extracted).
+
+| Figure at tt | 20 uA range | 5 uA range |
+|---|---|---|
+| outputs in cycle 50 | 10.04 uA | 2.49 uA |
+| lowest 100 ns mean after cal falls | 18.13 uA (9.3% low) | 4.82 uA (3.7% low) |
+| within 1% of the final value, after cal falls | 1.09 us | 1.01 us |
+| within 0.5%, after cal falls | 1.22 us | 1.20 us |
+| done_settled, from done rising | 0.157% | 0.186% |
+| final outputs | 20.09, 19.90, 19.90, 19.90 uA | 4.993 uA each |
+| codes | 15, 14, 14, 14 | 15 on all four |
+| iref pin, mean over the last 10 us | 0.701 V | 0.646 V |
+
+In the 5 uA range the dip is shallower, because the sink that switches off is half as large, and
+the 100 ns means ripple by about 0.2% after done, because the aggressor's coupling weighs four
+times as much against 5 uA.
 
 ### Model
 
@@ -223,7 +238,9 @@ seeded sets of threshold mismatch at each corner and writes the final code and t
 branch, and `make datasheet-model` plots them. The draws here are those of one `make yield` run
 (`build/yield/CORNER`, one `signoff sim signoff/tismira.toml model` run a corner), whose record
 is `doc/yield.rst`. The model's parameters come from block runs of the bias generator, the
-extracted array and sink, and the comparator at each corner.
+extracted array and sink, and the comparator at each corner. The model covers the 20 uA range only,
+and these draws were made on the 20 uA design before the 5 uA range was added (commit 40f3291);
+the range left the 20 uA array and sink as they were, and the model has not been rerun since.
 
 | Corner | Codes | Draws within 2.5% on every branch | Worst error |
 |---|---|---|---|
@@ -245,8 +262,10 @@ model, against the array's budget of 0.4 LSB.
 ![Reference sink](tismira_refsink.png)
 
 The output array (71.2 x 85.9 um) places the four branches' main mirror fingers and trim units in
-common centroid with dummies, and the reference sink (100.4 x 33.9 um) places its diode and 1:2
-sink in two palindromic rows inside a guard ring. The pictures are made from the GDS by
+common centroid with dummies, and the reference sink (110.1 x 34.3 um) places its diode R, its
+sink half K and its joining half J as two mirrored rows of KJRJRKRJKRKJKJR inside a guard ring,
+so that R, J and K share one centroid and the ratio holds against a linear gradient in both
+ranges. The pictures are made from the GDS by
 `scripts/layout_png.py`.
 
 ## Supply current by phase
@@ -256,23 +275,24 @@ instant. The settle phase runs from the rising edge of rst_n to the handover of 
 sixth clock edge, the search from there to done, and the phase after done over the 20 us that
 follow it.
 
-| Phase | Mean supply current at tt |
-|---|---|
-| settle (2.2 to 7.5 us) | 87.13 uA |
-| search (7.5 to 54.5 us) | 97.25 uA |
-| calibration, settle and search together (2.2 to 54.5 us) | 96.23 uA |
-| after done (54.5 to 74.5 us) | 20.69 uA |
-| calibration and after done, weighted equally (row supply_current) | 58.46 uA |
+| Phase | 20 uA range at tt | 5 uA range at tt |
+|---|---|---|
+| settle (2.2 to 7.5 us) | 87.21 uA | 34.21 uA |
+| search (7.5 to 54.5 us) | 97.39 uA | 28.91 uA |
+| calibration, settle and search together (2.2 to 54.5 us) | 96.36 uA | 29.45 uA |
+| after done (54.5 to 74.5 us) | 20.69 uA | 9.11 uA |
+| calibration and after done, weighted equally (rows supply_current) | 58.52 uA | 19.28 uA |
 
 During the search the branches flow into the park load and the comparator is on, so they count as
 the IP's own draw. The two cycles between cal falling and done count as calibration, with the
 comparator and the sink already off. After done only the bias generator, the logic and the drivers
-draw current. Made by the calibrate bench of `build/datasheet/tt`, which prints these figures as
-`idd_settle_ua`, `idd_search_ua`, `idd_cal_ua`, `idd_done_ua` and `idd_ua`.
+draw current. Made by the calibrate benches of `build/datasheet/tt` and `build/datasheet/tt_5u`,
+which print these figures as `idd_settle_ua`, `idd_search_ua`, `idd_cal_ua`, `idd_done_ua` and
+`idd_ua`.
 
 ## Behaviour without iref
 
-We ran the calibrate deck of `build/datasheet/tt` once more with the iref source set to zero and
+We ran the calibrate deck of `build/datasheet/tt` (20 uA range) once more with the iref source set to zero and
 its 100 Mohm and 5 pF left on the pin (`scripts/datasheet.py calibrate`, whole circuit at tt).
 
 ![Calibrate run without iref](datasheet_no_iref.png)
@@ -280,15 +300,14 @@ its 100 Mohm and 5 pF left on the pin (`scripts/datasheet.py calibrate`, whole c
 - The sequence ends as usual. done rises at 54.5 us, at cycle 53, exactly as with the reference.
 - Every code ends at 0. Each of the twenty decisions cleared its bit, as when a branch reads above
   the sink.
-- The iref pin stays at -0.5 mV and vbp sits at vdd (1.79 V with the aggressor). The PMOS mirrors and the
+- The iref pin stays at -0.4 mV and vbp sits at vdd (1.79 V with the aggressor). The PMOS mirrors and the
   comparator's load, which vbp biases, are therefore off, and so is the sink, which copies the
   current at the iref pin.
-- The outputs deliver nothing. Their mean over the last 10 us is between 45 and 48 pA, and no 100 ns
-  mean after done falls below -8 nA.
-- The sense node is held at vss until the handover and then creeps up by leakage to 0.04, 0.07,
-  0.10 and 0.12 V at the end of the four branches' searches, far below the comparator's trip point.
-  It never leaves the rails (lowest -4 mV).
-- The supply current less the outputs is below 0.05 uA (0.03 uA over calibration and 0.02 uA
+- The outputs deliver nothing. Their mean over the last 10 us is between 23 and 26 pA, and no 100 ns
+  mean after done falls below -7 nA.
+- The sense node is held at vss until the handover and then creeps up by leakage, to at most
+  0.14 V, far below the comparator's trip point.
+- The supply current less the outputs is below 0.05 uA (0.034 uA over calibration and 0.025 uA
   weighted with the steady state, the aggressor included).
 
 A part without its reference therefore raises done with every code at 0 and delivers no current.
@@ -300,10 +319,11 @@ tell this case apart.
 | Run | Command | Time |
 |---|---|---|
 | curves at the four corners | `signoff sim benches/datasheet.toml compliance supply --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/datasheet/corners` | about 4 min |
-| temperature and calibrate at tt | `signoff sim benches/datasheet.toml temperature calibrate --corner tt --samples 0 -j 2 --out build/datasheet/tt` | 2 min 10 s |
-| calibrate reruns, with and without iref | `build/venv/bin/python scripts/datasheet.py calibrate` | 2 min (both at once) |
+| temperature and calibrate at tt | `signoff sim benches/datasheet.toml temperature calibrate --corner tt --samples 0 -j 2 --out build/datasheet/tt` | 103 s |
+| calibrate at tt, 5 uA range | `signoff sim benches/datasheet.toml calibrate --corner tt --samples 0 --at range_5u=1 --out build/datasheet/tt_5u` | 92 s |
+| calibrate reruns, with and without iref and in the 5 uA range | `build/venv/bin/python scripts/datasheet.py calibrate` | 3 min 14 s (two at once) |
 | plots | `build/venv/bin/python scripts/datasheet.py curves` | 3 s |
 | model plots, from the draws of `make yield` | `build/venv/bin/python scripts/datasheet.py model` (`make datasheet-model`) | 2 s |
 
-`make datasheet` runs the first four in 8 min 29 s on a machine of 8 cores shared with other work, one
+`make datasheet` ran the first five in about 13.6 minutes on a machine of 8 cores shared with other work, one
 thread a run and at most two runs at once.
