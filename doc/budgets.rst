@@ -197,4 +197,7 @@ The sum is about 3850 s of one thread, 480 s on 8 cores. Under eight parallel ru
 to three times its idle time, so the specification's configuration takes about 17 to 24 minutes,
 and the two drawn blocks' configurations, the project's tests and the build about 4 minutes more.
 That is within 30 minutes without dropping a corner or a sample, but leaves little room for the
-four blocks still to be drawn. The closing record of the sign-off gives the measured time.
+four blocks still to be drawn. Measured, `.ci/run` on a fresh clone of commit 8782b25 took
+32 min 28 s on 8 cores with nothing else running: the specification's rows 1421 s, its four
+faults 419 s. Each compliance run took 1.5 to 2.5 minutes under the eight parallel runs, far more
+than its 10 s alone, so the estimate was short, and the time stands in the pending list.

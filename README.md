@@ -27,69 +27,101 @@ resistance from 0.3 V to vdd - 0.5 V.
 ## Results
 
 The figures below were made on this circuit by the sign-off runs that `make check` makes, in the
-run of `.ci/run` on a fresh clone that ended SIGNOFF PASS on all three configurations:
-`signoff run signoff/tismira.toml` judges each row of the specification at the four corners of
-`signoff/tismira.limits.toml` and the mismatch rows over 12 fixed-seed samples at tt (ss_cold for
-compliance_mismatch), and
-`signoff run signoff/tismira_array.toml` and `signoff run signoff/tismira_refsink.toml` judge the
-two drawn blocks alone. In every transistor bench of the first run the output array and the
-reference sink are their extracted layouts (capacitance only, from `layout/tismira_core.py`), and
-the bias generator, bypass, steering gates, comparator and the kit's logic cells are schematics,
-with junction areas and estimated wire and plate capacitances. The sign-off prints these rows as
-met "on the schematic", because part of each netlist is still schematic; the cells of each run
-folder show the two extracted blocks. model_agreement compares the model with a DC trim search on
-the same netlist, the logic rows come from Icarus and the flow rows from OpenROAD. The datasheet,
-[doc/datasheet.md](doc/datasheet.md), has the figures by corner and the main curves.
+run of `.ci/run` on a fresh clone of commit 8782b25: `signoff run signoff/tismira.toml` judges each
+row of the specification at the four corners of `signoff/tismira.limits.toml` and the mismatch
+rows over 12 fixed-seed samples at tt (ss_cold for the compliance rows over samples), in both
+ranges, and `signoff run signoff/tismira_array.toml` and `signoff run signoff/tismira_refsink.toml`
+judge the two drawn blocks alone. In every transistor bench of the first run the output array and
+the reference sink are their extracted layouts (capacitance only, from `layout/tismira_core.py`),
+and the bias generator, bypass, steering gates, comparator and the kit's logic cells are
+schematics, with junction areas and estimated wire and plate capacitances. The sign-off prints
+these rows as met "on the schematic", because part of each netlist is still schematic; the cells
+of each run folder show the two extracted blocks. model_agreement compares the model with a DC
+trim search on the same netlist, the logic rows come from Icarus and the flow rows from OpenROAD.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), has the figures by corner and the main curves.
 
-| Row | Limit | Worst | Where | Netlist | Run |
-|---|---|---|---|---|---|
-| function_typical | at most 2.5 % | 0.51 % | tt | array and sink extracted | tismira |
-| accuracy | at most 2.5 % | 0.51 % | ff_hot | array and sink extracted | tismira |
-| accuracy_mismatch | at most 2.5 % | 0.82 % | tt, sample 6 of 12 | array and sink extracted | tismira |
-| trim_low | at least code 1 | 14 | tt | array and sink extracted | tismira |
-| trim_high | at most code 30 | 15 | ss_cold | array and sink extracted | tismira |
-| trim_low_mismatch | at least code 1 | 10 | tt, sample 4 of 12 | array and sink extracted | tismira |
-| trim_high_mismatch | at most code 30 | 20 | tt, sample 1 of 12 | array and sink extracted | tismira |
-| compliance | at most 1 % | 0.47 % | ff_hot | array and sink extracted | tismira |
-| supply_rejection | at most 2 uA/V | 1.22 uA/V | ss_cold | array and sink extracted | tismira |
-| timing | at most 60 cycles | 53 | every corner | array and sink extracted | tismira |
-| supply_current | at most 100 uA | 58.5 uA | tt | array and sink extracted | tismira |
-| startup | at most 5 us | 4.11 us | ss_hot | array and sink extracted | tismira |
-| stability | at least 60 deg | 88.6 deg | ss_hot | array and sink extracted | tismira |
-| model_agreement | at most 1 code | 0 codes | every corner | model against the transistors, array and sink extracted | tismira |
-| logic_bench | no failure | 0 failures | 17 cases | RTL in Icarus | tismira |
-| logic_reset | no unknown output | 0 unknown bits | after reset | RTL in Icarus | tismira |
-| flow_setup | at least 0 ns | 795.7 ns | slow Liberty (ss, -40 C, 1.60 V) | routed, 5% derate | tismira |
-| flow_hold | at least 0 ns | 0.178 ns | fast Liberty (ff, -40 C, 1.95 V) | routed, 5% derate | tismira |
-| flow_route | no violation | 0 | | routed | tismira |
-| accuracy_1pct (stretch) | at most 1 % | 0.51 % | ff_hot | array and sink extracted | tismira |
-| noise (stretch, from .noise) | below 20 nA | 8.87 nA | ff_hot | array and sink extracted | tismira |
-| spread_before_trim (reported) | none | 1.28 to 1.38 % | the four corners | array and sink extracted | tismira |
-| spread_before_trim_mismatch (reported) | none | 1.54 to 5.61 % | tt, 12 samples | array and sink extracted | tismira |
-| done_settled (project row) | at most 1 % | 0.24 % | ss_cold | array and sink extracted | tismira |
-| compliance_mismatch (project row) | at most 1 % | 0.43 % | ss_cold, sample 4 of 12 | array and sink extracted | tismira |
-| startup_pin_voltage (project row) | at least 0 V | 0.37 V | ss_cold | array and sink extracted | tismira |
-| drift (project row) | at most 1 % | 0.11 % | ff_hot | array and sink extracted | tismira |
-| sense_in_rails (project row) | at least -0.05 V | -0.012 V | ff_hot | array and sink extracted | tismira |
-| stack_headroom (tismira_array) | at most 0.47 V | 0.30 V | ff_hot | array extracted | tismira_array |
-| sink_ratio_mismatch (tismira_refsink) | sigma at most 0.25 % | 0.215 % | tt, 12 samples | sink extracted | tismira_refsink |
+The 20 uA range:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| function_typical | at most 2.5 % | 0.5093 % | tt |
+| accuracy | at most 2.5 % | 0.5093 % | tt |
+| accuracy_mismatch | at most 2.5 % | 0.6195 % | tt, sample 11 of 12 |
+| trim_low | at least 1 code | 14 code | tt |
+| trim_high | at most 30 code | 15 code | ss_cold |
+| trim_low_mismatch | at least 1 code | 11 code | tt, sample 4 of 12 |
+| trim_high_mismatch | at most 30 code | 19 code | tt, sample 1 of 12 |
+| compliance | at most 1.0 % | 0.4657 % | ff_hot |
+| supply_rejection | at most 2.0 uA/V | 1.217 uA/V | ss_cold |
+| timing | at most 60 cycles | 53 cycles | tt |
+| supply_current | at most 100 uA | 58.49 uA | tt |
+| startup | at most 5 us | 4.139 us | ss_hot |
+| stability | at least 60 deg | 88.93 deg | ss_hot |
+| model_agreement | at most 1 code | 0 code | tt |
+| logic_bench | at most 0 | 0  | tt |
+| logic_reset | at most 0 | 0  | tt |
+| flow_setup | at least 0 ns | 794.8 ns | tt |
+| flow_hold | at least 0 ns | 0.1619 ns | tt |
+| flow_route | at most 0 | 0  | tt |
+| accuracy_1pct (stretch) | at most 1.0 % | 0.5093 % | tt |
+| noise (stretch) | at most 20 nA | 8.833 nA | ff_hot |
+| spread_before_trim (reported) | none | 1.111 to 1.376 % | the four corners |
+| spread_before_trim_mismatch (reported) | none | 1.205 to 4.766 % | 12 samples at tt |
+| startup_pin_voltage | at least 0 V | 0.3681 V | ss_cold |
+| drift | at most 1.0 % | 0.3718 % | ff_hot |
+| done_settled | at most 1.0 % | 0.2161 % | ss_cold |
+| compliance_mismatch | at most 1.0 % | 0.4749 % | ss_cold, sample 4 of 12 |
+| sense_in_rails | at least -0.05 V | -0.01339 V | ss_hot |
+
+The 5 uA range (project rows, `at = {range_5u = 1}`), and the drawn blocks:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| accuracy_5u | at most 2.5 % | 0.4496 % | ff_hot |
+| accuracy_5u_mismatch | at most 2.5 % | 0.933 % | tt, sample 10 of 12 |
+| trim_low_5u | at least 1 code | 15 code | tt |
+| trim_high_5u | at most 30 code | 15 code | tt |
+| trim_low_5u_mismatch | at least 1 code | 12 code | tt, sample 7 of 12 |
+| trim_high_5u_mismatch | at most 30 code | 19 code | tt, sample 5 of 12 |
+| timing_5u | at most 60 cycles | 53 cycles | tt |
+| done_settled_5u | at most 1.0 % | 0.2208 % | ss_cold |
+| compliance_5u | at most 1.0 % | 0.373 % | ff_hot |
+| compliance_5u_mismatch | at most 1.0 % | 0.3446 % | ss_cold, sample 4 of 12 |
+| supply_rejection_5u | at most 0.5 uA/V | 0.275 uA/V | ss_cold |
+| startup_5u | at most 5 us | 5.898 us, not met (pending) | ss_hot |
+| drift_5u | at most 1.0 % | 0.3548 % | ff_hot |
+| model_agreement_5u | at most 1 code | no figure, the model covers 20 uA only (pending) | |
+| stack_headroom (tismira_array) | at most 0.47 V | 0.300 V | ff_hot (0.292 V at ss_hot) |
+| sink_ratio_mismatch (tismira_refsink) | sigma at most 0.25 % | 0.186 % and 0.199 % | tt, 12 samples, 20 uA and 5 uA range |
+
+startup_5u misses by 0.9 us at ss_hot and stands in the pending list with three recorded attempts,
+and model_agreement_5u fails because the model covers the 20 uA range only. Every other row of
+both ranges is met.
 
 The supply current counts the branches that flow into the park load during calibration as the
 IP's own draw, and subtracts only what the output pins deliver at each instant. At tt it is
-96.2 uA over calibration and 20.7 uA after done, weighted equally to 58.5 uA. done_settled is the
-largest deviation of any output's 100 ns mean from its final value, from done rising to 20 us
-later, and is 0.15, 0.24, 0.14 and 0.13% at tt, ss_cold, ss_hot and ff_hot, because done waits two
-cycles after cal falls and the outputs' dip of about 9% as the sink switches off is over by then.
-compliance_mismatch holds compliance over the 12 samples at ss_cold (0.30 to 0.43%), because a
-shared bias device's mismatch moves every output's margin together. Before the vbpc cascode
-replica and the mirror and vbnc replicas were sized for matching it read 0.32 to 0.87% there
-(`signoff sim signoff/tismira.toml compliance --corner ss_cold --samples 12`, outside CI). The
-startup_pin_voltage row holds the iref pin below the lower of the corner's supply and the 1.95 V
-rating of the oxides on it. The pin may stand above the instantaneous vdd while the supply ramps
+96.3 uA over calibration and 20.7 uA after done in the 20 uA range, weighted equally to 58.5 uA,
+and 29.4 uA and 9.1 uA, for 19.3 uA, in the 5 uA range. done_settled is the largest
+deviation of any output's 100 ns mean from its final value, from done rising to 20 us later: 0.16,
+0.22, 0.14 and 0.14% at tt, ss_cold, ss_hot and ff_hot in the 20 uA range, and 0.18, 0.22, 0.16 and 0.17% in the 5 uA
+range, because done waits two cycles after cal falls and the outputs' dip as the sink switches off
+is over by then. compliance_mismatch and compliance_5u_mismatch hold compliance over the 12
+samples at ss_cold (0.30 to 0.47% and 0.28 to 0.34%), because a shared bias device's mismatch
+moves every output's margin together. The startup_pin_voltage row holds the iref pin below the
+lower of the corner's supply and 1.95 V, the highest drain and gate voltage at which the kit's
+1.8 V MOS models are valid. The pin may stand above the instantaneous vdd while the supply ramps
 (0.67 to 0.77 V above it with vdd at 0 V and iref flowing), because nothing on it has a junction to
-vdd. The drift row
-trims each output at its corner's temperature and runs it at the other end of -20 to 100 C;
-before the vbp diode was made a scaled copy of one branch, a branch moved -3.7% and +2.9% at tt.
+vdd, and the datasheet gives this as a condition of integration. The drift rows trim each output
+at its corner's temperature and run it at the other end of -20 to 100 C.
+
+The 5 uA range runs the array at a quarter of its density. The sink's joining half joins the
+reference diode through a cascode of its own (20 units against 10, for 1:0.5), so the feeders run
+at half current, and a second section of the vbp diode and of the vbpc replica's mirror brings
+every vbp-gated device to a quarter of its density. No switch carries current: each section is
+switched at a gate. `doc/budgets.rst` has the range's accuracy budget (3.15% with the comparator
+and leakage allocations counted as currents, which is not closed and stands in the pending list),
+its supply-rejection paths (the pin's part at 10 MHz is 0.05 to 0.07 uA/V) and the CPU budget of
+the sign-off.
 
 Each bench also ran once at the crossings of the ranges (fast devices at 100 C and 1.62 V, slow
 devices at -20 C and 1.98 V, typical devices with the passives high and low), in both ranges,
@@ -99,11 +131,11 @@ margins at ss_cold and 1.47 V and the codes below the supply range. The 20 uA ra
 between 1.55 and 1.50 V at ss_cold, where the sense steering gate runs out of drive, and that
 shortfall stands in the pending list.
 
-One calibrate run with the extracted blocks took 179 to 192 s on one thread within the sign-off
-run above (times from the run folders), on 8 cores shared with other work. `.ci/run` on the fresh
-clone took 18 min 37 s, of which the rows of `signoff/tismira.toml` took 1006 s and its three
-faults 32 s. The rows that are not met, and the parts of the specification and the architecture
-that are not built yet, are listed in `signoff/pending`, which CI prints.
+`.ci/run` on a fresh clone of commit 8782b25 took 32 min 28 s on 8 cores with nothing else
+running, of which the rows of `signoff/tismira.toml` took 1421 s and its four faults 419 s. That
+is over the 30 minutes that CI aims at, and stands in the pending list. The rows that are not met, and
+the parts of the specification and the architecture that are not built yet, are listed in
+`signoff/pending`, which CI prints.
 
 The plot below is the calibrate run at ss_cold in the 20 uA range of the sign-off of the 20 uA
 design before the 5 uA range (commit a841642), with the array and the sink extracted, and has not
@@ -139,8 +171,12 @@ runs the model bench at each corner and writes `doc/yield.rst`:
 | ss_hot | 15 15 15 15 | 15 15 15 15 | 100.00 % | 1.076 % | 0.330 LSB |
 | ff_hot | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.024 % | 0.341 LSB |
 
-The yield, the worst draw and the step come from the model alone. The step at ss_cold misses
-the array's budget of 0.4 LSB and stands in the pending list.
+The yield, the worst draw and the step come from the model alone, in the 20 uA range, which is the
+range the model covers. The record was made on the 20 uA design before the 5 uA range was added
+(commit 40f3291) and has not been rerun. The range left the array and the sink's 20 uA connection
+as they were, and the sign-off's model bench on this design again gives code_error 0 at every
+corner. The step at ss_cold misses the array's budget of 0.4 LSB and stands in the pending list,
+with the 5 uA range's 0.41 to 0.55 LSB from the units' gm/Id at a quarter density.
 
 The sequencer's testbench (`benches/logic/tismira_cal_tb.sv`) runs 30 cases around a seeded
 behavioural model of the branches, in which the comparator's answer is unknown unless exactly
@@ -154,19 +190,22 @@ range_5u unknown (a static pin, tied before power-up) and counts the outputs, ra
 among them, that are unknown or floating after reset. `flow/run.sh` takes the sequencer through
 OpenROAD-flow-scripts on sky130_fd_sc_hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty, a 5% derate and a 1 MHz clock. The kit has no Liberty at 1.98 V, so the fast
-corner stops 30 mV short of the highest supply. In the sign-off run the flow took
-163 s and routed with no DRC violation, unrouted net or antenna violation. The setup slack is
-795.7 ns at the slow corner and 798.5 ns at the fast one, and the hold slack 0.566 ns and
-0.178 ns (per corner from a run of `flow/run.sh` alone, which gives the same worst figures).
+corner stops 30 mV short of the highest supply. The range latch maps to one
+sky130_fd_sc_hd__dlxtn_1, whose enable is the reset and not a clock, so the flow reports its pin as
+unclocked and range_5u as unconstrained; the pin is static and the latch moves only in reset. In
+the sign-off run the flow routed with no DRC violation, unrouted net or antenna violation, with a
+worst setup slack of 794.8 ns and a worst hold slack of 0.162 ns. By corner, from a run of
+`flow/run.sh` alone on the same RTL (155 s), the setup slack is 794.8 ns at the slow corner and
+798.1 ns at the fast one, and the hold slack 0.625 ns and 0.162 ns.
 
 The planted faults of `signoff/tismira.toml` and their catches:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| bypass_vbpc_to_vss | the vbpc bypass capacitor's plate on vss instead of vdd | supply_rejection (11.4 uA/V at ss_cold) |
+| bypass_vbpc_to_vss | the vbpc bypass capacitor's plate on vss instead of vdd | supply_rejection (11.36 uA/V at ss_cold) |
 | trim_row_wrong_bit | a trim row drawn and written with bit 3 where bit 4 belongs, so bit 4 has 12 units and bit 3 has 12; LVS matches and calibration still lands near 20 uA, at codes 4 higher | model_agreement (4 codes at every corner) |
-| cal_decision_sign | the sequencer clears a bit when the branch is below the sink | logic_bench (FAULT_LOGIC failures) |
-| section_switch_polarity | the gate switch of the vbpc replica's 5 uA section wired to the inverted range, so the section is on in the 20 uA range and off in the 5 uA range | compliance_5u (FAULT_COMP at ff_hot) |
+| cal_decision_sign | the sequencer clears a bit when the branch is below the sink | logic_bench (58 failures) |
+| section_switch_polarity | the gate switch of the vbpc replica's 5 uA section wired to the inverted range, so the section is on in the 20 uA range and off in the 5 uA range | compliance_5u (2.13% at ff_hot) |
 | sink_cascode_via_missing (tismira_refsink) | a missing via on the sink's cascode | LVS of the drawn sink |
 
 ## Layout

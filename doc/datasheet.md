@@ -111,48 +111,62 @@ at the slow Liberty (ss, -40 C, 1.60 V) and its worst hold slack 0.184 ns at the
 
 ## Electrical characteristics
 
-The table gives each row of the specification and the project's own rows from a sign-off run
-of `signoff/tismira.toml` on this design (`signoff run` within `.ci/run` on a fresh clone, which
-took 18 min 37 s on 8 cores and ended SIGNOFF PASS, figures in
-`build/signoff/tismira/spec/values.csv`). Typical is the tt figure, or the mean of the 12
-fixed-seed mismatch samples for the mismatch rows (at tt, and at ss_cold for
-compliance_mismatch). Each entry in the netlist column was
-read from the cells of the bench's run folders in that run. The `values.csv` file itself marks
-every transistor figure "schematic", because part of each netlist is still schematic, and so
-does not tell the extracted blocks apart. The logic and flow rows are single runs that the
-sign-off files under tt. The table is printed by `build/venv/bin/python scripts/datasheet.py
-table`.
+The table gives each row of the specification and the project's own rows, in both ranges, from
+the sign-off run of `signoff/tismira.toml` within `.ci/run` on a fresh clone of commit 8782b25
+(figures in `build/signoff/tismira/spec/values.csv` of that clone). Typical is the tt figure, or
+the mean of the 12 fixed-seed mismatch samples for the mismatch rows (at tt, and at ss_cold for
+the compliance rows over samples). The rows of the 5 uA range run the same benches with
+range_5u high. Each entry in the netlist column was read from the cells of the bench's run
+folders in that run. The `values.csv` file itself marks every transistor figure "schematic",
+because part of each netlist is still schematic, and so does not tell the extracted blocks apart.
+The logic and flow rows are single runs that the sign-off files under tt. startup_5u is not met
+and model_agreement_5u has no figure, because the model covers the 20 uA range only; both stand in
+the pending list. The table is printed by `build/venv/bin/python scripts/datasheet.py table`.
 
 | Row | Unit | Limit | Minimum | Typical | Maximum | Over | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_typical | % | at most 2.5 | 0.5074 | 0.5074 | 0.5074 | tt | array and sink extracted |
-| accuracy | % | at most 2.5 | 0.3149 | 0.5074 | 0.5088 | the four corners | array and sink extracted |
-| accuracy_mismatch | % | at most 2.5 | 0.1803 | 0.5029 (mean) | 0.8236 | 12 samples at tt | array and sink extracted |
+| function_typical | % | at most 2.5 | 0.5093 | 0.5093 | 0.5093 | tt | array and sink extracted |
+| accuracy | % | at most 2.5 | 0.1812 | 0.5093 | 0.5093 | the four corners | array and sink extracted |
+| accuracy_mismatch | % | at most 2.5 | 0.2215 | 0.4348 (mean) | 0.6195 | 12 samples at tt | array and sink extracted |
 | trim_low | code | at least 1 | 14 | 14 | 15 | the four corners | array and sink extracted |
 | trim_high | code | at most 30 | 14 | 14 | 15 | the four corners | array and sink extracted |
-| trim_low_mismatch | code | at least 1 | 10 | 14 (mean) | 18 | 12 samples at tt | array and sink extracted |
-| trim_high_mismatch | code | at most 30 | 13 | 16.75 (mean) | 20 | 12 samples at tt | array and sink extracted |
-| compliance | % | at most 1 | 0.3316 | 0.4116 | 0.4669 | the four corners | array and sink extracted |
-| supply_rejection | uA/V | at most 2 | 0.6933 | 0.8183 | 1.217 | the four corners | array and sink extracted |
+| trim_low_mismatch | code | at least 1 | 11 | 13.5 (mean) | 18 | 12 samples at tt | array and sink extracted |
+| trim_high_mismatch | code | at most 30 | 13 | 16 (mean) | 19 | 12 samples at tt | array and sink extracted |
+| compliance | % | at most 1 | 0.3316 | 0.4116 | 0.4657 | the four corners | array and sink extracted |
+| supply_rejection | uA/V | at most 2 | 0.6922 | 0.819 | 1.217 | the four corners | array and sink extracted |
 | timing | cycles | at most 60 | 53 | 53 | 53 | the four corners | array and sink extracted |
-| supply_current | uA | at most 100 | 58.46 | 58.46 | 58.46 | tt | array and sink extracted |
-| startup | us | at most 5 | 2.877 | 3.571 | 4.109 | the four corners | array and sink extracted |
-| stability | deg | at least 60 | 88.61 | 89.12 | 93.22 | the four corners | array and sink extracted |
+| supply_current | uA | at most 100 | 58.49 | 58.49 | 58.49 | tt | array and sink extracted |
+| startup | us | at most 5 | 2.86 | 3.603 | 4.139 | the four corners | array and sink extracted |
+| stability | deg | at least 60 | 88.93 | 89.41 | 90.1 | the four corners | array and sink extracted |
 | model_agreement | code | at most 1 | 0 | 0 | 0 | the four corners | model against the transistors, array and sink extracted |
 | logic_bench |  | at most 0 | 0 | 0 | 0 | one run | RTL in Icarus |
 | logic_reset |  | at most 0 | 0 | 0 | 0 | one run | RTL in Icarus |
-| flow_setup | ns | at least 0 | 795.7 | 795.7 | 795.7 | one run | routed sequencer, OpenROAD |
-| flow_hold | ns | at least 0 | 0.1781 | 0.1781 | 0.1781 | one run | routed sequencer, OpenROAD |
+| flow_setup | ns | at least 0 | 794.8 | 794.8 | 794.8 | one run | routed sequencer, OpenROAD |
+| flow_hold | ns | at least 0 | 0.1619 | 0.1619 | 0.1619 | one run | routed sequencer, OpenROAD |
 | flow_route |  | at most 0 | 0 | 0 | 0 | one run | routed sequencer, OpenROAD |
-| accuracy_1pct | % | at most 1 | 0.3149 | 0.5074 | 0.5088 | the four corners | array and sink extracted |
-| noise | nA | at most 20 | 8.331 | 8.572 | 8.875 | the four corners | array and sink extracted |
-| spread_before_trim | % | none | 1.276 | 1.377 | 1.377 | the four corners | array and sink extracted |
-| spread_before_trim_mismatch | % | none | 1.538 | 2.765 (mean) | 5.608 | 12 samples at tt | array and sink extracted |
+| accuracy_1pct | % | at most 1 | 0.1812 | 0.5093 | 0.5093 | the four corners | array and sink extracted |
+| noise | nA | at most 20 | 8.309 | 8.542 | 8.833 | the four corners | array and sink extracted |
+| spread_before_trim | % | none | 1.111 | 1.376 | 1.376 | the four corners | array and sink extracted |
+| spread_before_trim_mismatch | % | none | 1.205 | 2.774 (mean) | 4.766 | 12 samples at tt | array and sink extracted |
 | startup_pin_voltage | V | at least 0 | 0.3681 | 0.7368 | 1.098 | the four corners | array and sink extracted |
-| drift | % | at most 1 | 0.02095 | 0.03738 | 0.1102 | the four corners | array and sink extracted |
-| done_settled | % | at most 1 | 0.1308 | 0.1537 | 0.2366 | the four corners | array and sink extracted |
-| compliance_mismatch | % | at most 1 | 0.3014 | 0.3729 (mean) | 0.4292 | 12 samples at ss_cold | array and sink extracted |
-| sense_in_rails | V | at least -0.05 | -0.01182 | -0.008409 | -0.008409 | the four corners | array and sink extracted |
+| drift | % | at most 1 | 0.01339 | 0.07961 | 0.3718 | the four corners | array and sink extracted |
+| done_settled | % | at most 1 | 0.1373 | 0.158 | 0.2161 | the four corners | array and sink extracted |
+| compliance_mismatch | % | at most 1 | 0.3031 | 0.3745 (mean) | 0.4749 | 12 samples at ss_cold | array and sink extracted |
+| sense_in_rails | V | at least -0.05 | -0.01339 | -0.008969 | -0.006237 | the four corners | array and sink extracted |
+| accuracy_5u | % | at most 2.5 | 0.1326 | 0.1326 | 0.4496 | the four corners, 5 uA range | array and sink extracted |
+| accuracy_5u_mismatch | % | at most 2.5 | 0.2168 | 0.6037 (mean) | 0.933 | 12 samples at tt, 5 uA range | array and sink extracted |
+| trim_low_5u | code | at least 1 | 15 | 15 | 15 | the four corners, 5 uA range | array and sink extracted |
+| trim_high_5u | code | at most 30 | 15 | 15 | 15 | the four corners, 5 uA range | array and sink extracted |
+| trim_low_5u_mismatch | code | at least 1 | 12 | 14.42 (mean) | 18 | 12 samples at tt, 5 uA range | array and sink extracted |
+| trim_high_5u_mismatch | code | at most 30 | 15 | 17.33 (mean) | 19 | 12 samples at tt, 5 uA range | array and sink extracted |
+| timing_5u | cycles | at most 60 | 53 | 53 | 53 | the four corners, 5 uA range | array and sink extracted |
+| done_settled_5u | % | at most 1 | 0.1579 | 0.1844 | 0.2208 | the four corners, 5 uA range | array and sink extracted |
+| compliance_5u | % | at most 1 | 0.2457 | 0.3369 | 0.373 | the four corners, 5 uA range | array and sink extracted |
+| compliance_5u_mismatch | % | at most 1 | 0.2849 | 0.3098 (mean) | 0.3446 | 12 samples at ss_cold, 5 uA range | array and sink extracted |
+| supply_rejection_5u | uA/V | at most 0.5 | 0.196 | 0.2294 | 0.275 | the four corners, 5 uA range | array and sink extracted |
+| startup_5u | us | at most 5 | 4.254 | 4.634 | 5.898 | the four corners, 5 uA range | array and sink extracted |
+| drift_5u | % | at most 1 | 0.03896 | 0.09642 | 0.3548 | the four corners, 5 uA range | array and sink extracted |
+| model_agreement_5u | code | at most 1 | no figure, pending |  |  |  |  |
 
 ## Curves
 
