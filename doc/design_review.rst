@@ -219,9 +219,9 @@ and the work that closes them is the model's comparison on mismatch, which is no
      - Minor
      - The bench prints the pin's height above the instantaneous vdd (pin_above_vdd_v, 0.67 to
        0.77 V over the corners, with vdd at 0 V and iref flowing). Nothing on the pin has a
-       junction to vdd, so the allowance is set by the oxides on it, which see the pin against
-       vss, rated to 1.95 V. The row holds the pin below the lower of that rating and the
-       corner's supply, and the comment beside the row says so.
+       junction to vdd. The row holds the pin below the lower of the corner's supply and 1.95 V,
+       the highest drain and gate voltage at which the kit's 1.8 V MOS models are valid (F6), and
+       the comment beside the row says so.
      - Project row startup_pin_voltage (every corner, in CI now).
    * - E6
      - The supply current over calibration alone is 99.1 uA at tt, which the equal weighting
