@@ -1,7 +1,7 @@
 .subckt tismira_biasgen iref vbnc vbp vbpc en range vdd vss
 
 * EN INVERTER
-XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives two switch gates
+XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives three switch gates
 XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FEEDERS ON VBN
@@ -79,7 +79,7 @@ XMP3B_U p3 gb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=5 nf=8 ad=2.61 as=2.61 pd=2
 * SECTION SWITCH
 * vbp and vbpc sit 0.3 to 0.55 V above vss at ss_cold, where a PMOS alone can't pass them, so the
 * switches are transmission gates. The gate switches of XMN4 and XMN4L pass vbnc near 0.9 V the same way.
-XMR1 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives two switch gates
+XMR1 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives five switch gates
 XMR2 rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMG1 gb range vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W=2 for the replica copy's 1.2 pF of gate
 XMG2 gb rangeb vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
