@@ -137,18 +137,19 @@ is over the 30 minutes that CI aims at, and stands in the pending list. The rows
 the parts of the specification and the architecture that are not built yet, are listed in
 `signoff/pending`, which CI prints.
 
-The plot below is the calibrate run at ss_cold in the 20 uA range of the sign-off of the 20 uA
-design before the 5 uA range (commit a841642), with the array and the sink extracted, and has not
-been remade on this design (made by `scripts/waveform.py ss_cold build/signoff/tismira`, which reruns the run
-folder's deck with more nodes saved). The sense node is held at vss until the first branch is
-steered onto it at 7.5 us. At each evaluate cycle sense leaves the trip point, up when the branch
-is above the sink and down when it is below, and the autozero cycle brings it back. The four
-handovers show as the steps of sel and park at 18.5, 29.5 and 40.5 us. cal falls at cycle 51
-(52.5 us), and the outputs step from half their current to 20 uA and dip as the sink switches
-off and its mirror's gate charge pulls the iref node. done rises at cycle 53 (54.5 us), when they
-have settled at 20.06 uA with code 15.
+The plots below are the calibrate runs at ss_cold in each range of the fresh-clone sign-off of
+8782b25, with the array and the sink extracted (made by `scripts/waveform.py ss_cold
+/tmp/ci2/main/build/signoff/tismira` and with `ss_cold_range_5u_1`, which rerun the run folder's
+deck with more nodes saved). The sense node is held at vss until the first branch is steered onto
+it at 7.5 us. At each evaluate cycle sense leaves the trip point near 0.63 V, up when the branch
+is above the sink and down when it is below, and the autozero cycle brings it back. The handovers
+show as the steps of sel and park at 18.5, 29.5 and 40.5 us. In cycle 50 the outputs carry half
+their current, cal falls at 52.5 us and they step to their full value, and done rises at cycle 53
+(54.5 us), after which the four outputs sit at 20 uA and 5 uA with the aggressor's ripple.
 
-![Calibrate run at ss_cold](doc/calibrate_ss_cold.png)
+![Calibrate run at ss_cold, 20 uA range](doc/calibrate_ss_cold.png)
+
+![Calibrate run at ss_cold, 5 uA range](doc/calibrate_ss_cold_5u.png)
 
 `doc/calibrate_tt.png` is the same plot at tt from the first whole circuit, before the repairs
 and the layout (schematic only).

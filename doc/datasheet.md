@@ -206,12 +206,12 @@ The outputs are trimmed at 27 C by a DC trim search at tt (20 uA range) and then
 
 ![Calibrate run at ss_cold](calibrate_ss_cold.png)
 
-The whole circuit at ss_cold in the 20 uA range, from the calibrate run of the sign-off of the 20 uA
-design before the 5 uA range was added (commit a841642), rerun with more nodes saved and plotted
-by `scripts/waveform.py ss_cold build/signoff/tismira`. It has not been remade on this design. The sense node
+The whole circuit at ss_cold in the 20 uA range, from the calibrate run of the fresh-clone
+sign-off of 8782b25 (array and sink extracted), rerun with more nodes saved and plotted by
+`scripts/waveform.py`. The same run in the 5 uA range is `calibrate_ss_cold_5u.png`. The sense node
 leaves the trip point at each evaluate cycle, up when the branch is above the sink and down when
 it is below, and the autozero cycle brings it back. cal falls at cycle 51, done rises at cycle 53
-(54.5 us), and the outputs settle at 20.06 uA with code 15.
+(54.5 us), and the outputs settle at 20.06 uA with code 15 on every branch.
 
 ### Outputs at done
 
