@@ -4,8 +4,14 @@ import math
 import numpy
 
 # PROCESS
-# Threshold matching, sigma(dVt) = AVT / sqrt(W L) with W and L in um. The kit's mismatch
-# models vary the threshold alone, so there is no beta term.
+# Every matched device carries one random shift of its gate drive, in volts: a positive shift
+# lowers its current by gm/Id times the shift. The kit's pfet_01v8 and nfet_01v8 vary toxe, vth0,
+# voff and nfactor per device, so the current's spread at a device's own bias is a threshold term
+# and a current-factor term whose weight changes with gm/Id. Matching holds, for each kind of
+# device, the sigma of the drive shift that gives the current spread measured at that device's
+# bias and corner (an effective threshold sigma). The defaults are threshold sigmas from Avt over
+# root area, with AVT_PFET and AVT_NFET from `make mismatch` (tt, seed 1), for tests and for a
+# first look; the model bench replaces them with figures measured in its own run.
 AVT_PFET = 5.79e-3  # V um, avt_pfet_01v8_mv_um of `make mismatch` (tt, seed 1, W=2 L=5 and W=10.5 L=1)
 AVT_NFET = 3.39e-3  # V um, avt_nfet_01v8_mv_um of `make mismatch` (tt, seed 1, W=4 L=14)
 
@@ -16,19 +22,23 @@ MAIN_AREA = 10.5 * 1.0
 UNIT_AREA = 2.0 * 5.0
 LEG_UNITS = (1, 2, 4, 8, 16)
 HALF_UNITS = 2  # in series
-DIODE_FINGERS = 2  # the vbp diode holds half a branch
+# The vbp diode holds half a branch, two main fingers and nine units; the 5 uA range adds a copy.
+DIODE_FINGERS = 2
 DIODE_UNITS = 9
+DIODE_SECTIONS = 2
+# The sink's units in three rows of ten: the reference diode R, the sink K and the joining half J,
+# which sinks into sense in the 20 uA range and joins the reference diode in the 5 uA range.
 REFERENCE_UNITS = 10
 FEEDER_UNITS = 10
-SINK_UNITS = 20
+HALF_SINK_UNITS = 10
 SINK_UNIT_AREA = 4.0 * 14.0
+COMPARATOR_LOADS = 4  # one load device, and three more that join in the 5 uA range
 # The comparator's offset reaches a decision only through the sense node's conductance, near 1 nA
 # per 10 mV, so its devices take the figures of the matched sizes.
 COMPARATOR_INPUT_AREA = 2.0 * 1.0  # nfet_01v8
 COMPARATOR_LOAD_AREA = 8.0 * 2.0  # pfet_01v8
 
 # TARGETS
-TARGET = 20e-6
 OUTPUT_LEVEL = 0.6
 ACCURACY_PCT = 2.5
 CODE_LOW, CODE_HIGH = 1, 30
@@ -38,6 +48,49 @@ START_CODE = 16
 # DRAWS
 DRAWS = 10000
 SEED = 1
+
+
+@dataclasses.dataclass(frozen=True)
+class Range:
+    """What the range pin selects: the target, the vbp diode's sections, and which sink rows
+    make the reference diode and which the sink."""
+
+    name: str
+    target: float  # A at 0.6 V
+    diode_sections: int
+    reference_rows: tuple  # of "reference" and "join"
+    sink_rows: tuple  # of "sink" and "join"
+    comparator_loads: int
+
+
+RANGE_20U = Range("20u", 20e-6, 1, ("reference",), ("sink", "join"), 1)
+RANGE_5U = Range("5u", 5e-6, DIODE_SECTIONS, ("reference", "join"), ("sink",), COMPARATOR_LOADS)
+RANGES = {"20u": RANGE_20U, "5u": RANGE_5U}
+
+
+@dataclasses.dataclass(frozen=True)
+class Matching:
+    """Sigma of one device's gate drive shift, V, for each kind of matched device."""
+
+    unit: float  # W=2 L=5 trim unit, also in the vbp diode and the half leg
+    finger: float  # W=10.5 L=1 main mirror finger, also in the vbp diode
+    sink: float  # W=4 L=14 unit of the reference diode, feeders and sink
+    comparator_input: float  # W=2 L=1 nfet
+    comparator_load: float  # W=8 L=2 pfet
+
+    def check(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and 0 <= value < 0.1):
+                raise ValueError(f"matching {field.name} = {value!r} V is outside 0 to 0.1 V")
+
+
+def threshold_matching(avt_pfet=AVT_PFET, avt_nfet=AVT_NFET):
+    """Threshold sigmas from Avt over root area, with no current-factor term."""
+    return Matching(unit=sigma(avt_pfet, UNIT_AREA), finger=sigma(avt_pfet, MAIN_AREA),
+                    sink=sigma(avt_nfet, SINK_UNIT_AREA),
+                    comparator_input=sigma(avt_nfet, COMPARATOR_INPUT_AREA),
+                    comparator_load=sigma(avt_pfet, COMPARATOR_LOAD_AREA))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -57,13 +110,14 @@ class Parameters:
     gm_id_sink: float  # 1/V, reference diode, feeders and sink
     load_gain: float  # trip point shift per volt on the comparator load's gate
 
-    def check(self):
+    def check(self, span=None):
         """Raise ValueError unless every parameter is finite and in a plausible range."""
+        scale = (span or RANGE_20U).target / RANGE_20U.target
         bounds = {
-            "main": (5e-6, 30e-6),
-            "unit": (0.02e-6, 1e-6),
+            "main": (5e-6 * scale, 30e-6 * scale),
+            "unit": (0.02e-6 * scale, 1e-6 * scale),
             "half": (0.2 * self.unit, 0.8 * self.unit),
-            "sink": (15e-6, 25e-6),
+            "sink": (15e-6 * scale, 25e-6 * scale),
             "trip": (0.2, 1.5),
             "output_resistance": (0.1e6, 10e9),
             "low_resistance": (0.1e6, 10e9),
@@ -88,32 +142,37 @@ class Mismatch:
     main: numpy.ndarray  # draws x branches x fingers
     units: numpy.ndarray  # draws x branches x units, leg by leg from bit 0
     half: numpy.ndarray  # draws x branches x 2
-    diode_fingers: numpy.ndarray  # draws x fingers
-    diode_units: numpy.ndarray  # draws x units
-    reference: numpy.ndarray  # draws x units
+    diode_fingers: numpy.ndarray  # draws x sections x fingers
+    diode_units: numpy.ndarray  # draws x sections x units
+    reference: numpy.ndarray  # draws x units, row R
     feeder: numpy.ndarray  # draws x units
-    sink: numpy.ndarray  # draws x units
+    sink: numpy.ndarray  # draws x units, row K
+    join: numpy.ndarray  # draws x units, row J
     comparator_input: numpy.ndarray  # draws
-    comparator_load: numpy.ndarray  # draws
+    comparator_load: numpy.ndarray  # draws x loads
 
 
 def sigma(avt, area):
     return avt / math.sqrt(area)
 
 
-def shapes(draws):
+def shapes(draws, matching=None):
+    """Shape and sigma of each device group's drive shifts; every group is drawn in both ranges,
+    so that one draw is one die whichever range it runs in."""
+    k = matching or threshold_matching()
     units = sum(LEG_UNITS)
     return {
-        "main": ((draws, BRANCHES, MAIN_FINGERS), sigma(AVT_PFET, MAIN_AREA)),
-        "units": ((draws, BRANCHES, units), sigma(AVT_PFET, UNIT_AREA)),
-        "half": ((draws, BRANCHES, HALF_UNITS), sigma(AVT_PFET, UNIT_AREA)),
-        "diode_fingers": ((draws, DIODE_FINGERS), sigma(AVT_PFET, MAIN_AREA)),
-        "diode_units": ((draws, DIODE_UNITS), sigma(AVT_PFET, UNIT_AREA)),
-        "reference": ((draws, REFERENCE_UNITS), sigma(AVT_NFET, SINK_UNIT_AREA)),
-        "feeder": ((draws, FEEDER_UNITS), sigma(AVT_NFET, SINK_UNIT_AREA)),
-        "sink": ((draws, SINK_UNITS), sigma(AVT_NFET, SINK_UNIT_AREA)),
-        "comparator_input": ((draws,), sigma(AVT_NFET, COMPARATOR_INPUT_AREA)),
-        "comparator_load": ((draws,), sigma(AVT_PFET, COMPARATOR_LOAD_AREA)),
+        "main": ((draws, BRANCHES, MAIN_FINGERS), k.finger),
+        "units": ((draws, BRANCHES, units), k.unit),
+        "half": ((draws, BRANCHES, HALF_UNITS), k.unit),
+        "diode_fingers": ((draws, DIODE_SECTIONS, DIODE_FINGERS), k.finger),
+        "diode_units": ((draws, DIODE_SECTIONS, DIODE_UNITS), k.unit),
+        "reference": ((draws, REFERENCE_UNITS), k.sink),
+        "feeder": ((draws, FEEDER_UNITS), k.sink),
+        "sink": ((draws, HALF_SINK_UNITS), k.sink),
+        "join": ((draws, HALF_SINK_UNITS), k.sink),
+        "comparator_input": ((draws,), k.comparator_input),
+        "comparator_load": ((draws, COMPARATOR_LOADS), k.comparator_load),
     }
 
 
@@ -121,31 +180,41 @@ def nominal():
     return Mismatch(**{name: numpy.zeros(shape) for name, (shape, _) in shapes(1).items()})
 
 
-def draw(draws=DRAWS, seed=SEED):
+def draw(draws=DRAWS, seed=SEED, matching=None):
     generator = numpy.random.default_rng(seed)
-    return Mismatch(**{name: generator.normal(0.0, scale, shape) for name, (shape, scale) in shapes(draws).items()})
+    return Mismatch(**{name: generator.normal(0.0, scale, shape)
+                       for name, (shape, scale) in shapes(draws, matching).items()})
+
+
+def rows(m, names):
+    """The units of the named sink rows side by side, draws x units."""
+    return numpy.concatenate([getattr(m, name) for name in names], axis=-1)
 
 
 # CURRENTS
 
-def vbp_shift(p, m):
+def vbp_shift(p, m, span=RANGE_20U):
     """Gate drive that the vbp diode adds to every branch, from its own and the feeder's mismatch.
 
     The feeder copies the reference diode, and the diode's devices share its current in
-    proportion to their transconductance.
+    proportion to their transconductance. In the 5 uA range the diode has two sections and the
+    reference diode two rows.
     """
-    feeder = p.gm_id_sink * (m.reference.mean(axis=-1) - m.feeder.mean(axis=-1))
+    reference = rows(m, span.reference_rows).mean(axis=-1)
+    feeder = p.gm_id_sink * (reference - m.feeder.mean(axis=-1))
+    fingers = m.diode_fingers[:, :span.diode_sections].reshape(m.diode_fingers.shape[0], -1)
+    units = m.diode_units[:, :span.diode_sections].reshape(m.diode_units.shape[0], -1)
     finger, unit = p.main / MAIN_FINGERS, p.unit
     weight_finger, weight_unit = finger * p.gm_id_main, unit * p.gm_id_unit
-    current = DIODE_FINGERS * finger + DIODE_UNITS * unit
-    weights = DIODE_FINGERS * weight_finger + DIODE_UNITS * weight_unit
-    shifts = weight_finger * m.diode_fingers.sum(axis=-1) + weight_unit * m.diode_units.sum(axis=-1)
+    current = fingers.shape[-1] * finger + units.shape[-1] * unit
+    weights = fingers.shape[-1] * weight_finger + units.shape[-1] * weight_unit
+    shifts = weight_finger * fingers.sum(axis=-1) + weight_unit * units.sum(axis=-1)
     return (current * feeder + shifts) / weights
 
 
-def branch_parts(p, m):
+def branch_parts(p, m, span=RANGE_20U):
     """Main mirror (draws x branches), legs (draws x branches x bits) and half leg (draws x branches)."""
-    drive = vbp_shift(p, m)[:, None, None]
+    drive = vbp_shift(p, m, span)[:, None, None]
     fingers = p.main / MAIN_FINGERS * (1 + p.gm_id_main * (drive - m.main))
     units = p.unit * (1 + p.gm_id_unit * (drive - m.units))
     edges = numpy.cumsum((0,) + LEG_UNITS)
@@ -154,13 +223,14 @@ def branch_parts(p, m):
     return fingers.sum(axis=-1), legs, half
 
 
-def sink_current(p, m):
-    return p.sink * (1 + p.gm_id_sink * (m.reference.mean(axis=-1) - m.sink.mean(axis=-1)))
+def sink_current(p, m, span=RANGE_20U):
+    reference = rows(m, span.reference_rows).mean(axis=-1)
+    return p.sink * (1 + p.gm_id_sink * (reference - rows(m, span.sink_rows).mean(axis=-1)))
 
 
-def comparator_offset(p, m):
-    """Input-referred trip point offset in V; the load's shift reaches the input scaled by load_gain."""
-    return m.comparator_input + p.load_gain * m.comparator_load
+def comparator_offset(p, m, span=RANGE_20U):
+    """Input-referred trip point offset in V; the loads' shift reaches the input scaled by load_gain."""
+    return m.comparator_input + p.load_gain * m.comparator_load[:, :span.comparator_loads].mean(axis=-1)
 
 
 def branch_current(main, legs, code):
@@ -170,13 +240,20 @@ def branch_current(main, legs, code):
 
 # SEARCH
 
-def search(main, legs, threshold):
-    """Successive approximation from code 16, bit 4 to bit 0: a bit is cleared when the branch is above."""
+def search(main, legs, threshold, disturbance=None):
+    """Successive approximation from code 16, bit 4 to bit 0: a bit is cleared when the branch is above.
+
+    disturbance, draws x branches x bits in A, is added to the branch current at each decision,
+    bit 4 first; None decides on the currents alone.
+    """
     code = numpy.full(main.shape, START_CODE, dtype=int)
-    for bit in range(BITS - 1, -1, -1):
+    for step, bit in enumerate(range(BITS - 1, -1, -1)):
         if bit < BITS - 1:
             code = code + (1 << bit)
-        above = branch_current(main, legs, code) > threshold
+        current = branch_current(main, legs, code)
+        if disturbance is not None:
+            current = current + disturbance[..., step]
+        above = current > threshold
         code = numpy.where(above, code - (1 << bit), code)
     return code
 
@@ -187,15 +264,19 @@ class Prediction:
     error_pct: numpy.ndarray  # draws x branches, output at 0.6 V against 20 uA
 
 
-def predict(p, m):
-    """Final codes and output errors of every draw of m."""
-    main, legs, half = branch_parts(p, m)
+def predict(p, m, span=RANGE_20U, disturbance=None):
+    """Final codes and output errors of every draw of m, with the decisions' disturbance if given."""
+    main, legs, half = branch_parts(p, m, span)
     sense_conductance = 1 / p.branch_resistance + 1 / p.sink_resistance
-    threshold = sink_current(p, m) + comparator_offset(p, m) * sense_conductance
-    codes = search(main, legs, threshold[:, None])
-    calibrated = branch_current(main, legs, codes)
-    output = calibrated + half + (p.trip - OUTPUT_LEVEL) / p.output_resistance
-    return Prediction(codes, (output - TARGET) / TARGET * 100)
+    threshold = sink_current(p, m, span) + comparator_offset(p, m, span) * sense_conductance
+    codes = search(main, legs, threshold[:, None], disturbance)
+    output = output_current(p, main, legs, half, codes)
+    return Prediction(codes, (output - span.target) / span.target * 100)
+
+
+def output_current(p, main, legs, half, codes):
+    """A branch delivering at 0.6 V at the given codes, with the half leg on."""
+    return branch_current(main, legs, codes) + half + (p.trip - OUTPUT_LEVEL) / p.output_resistance
 
 
 def compliance_pct(p, vdd, current):
@@ -229,8 +310,8 @@ def yield_pct(prediction):
     return float(numpy.mean(numpy.all(codes_in_range & accurate, axis=-1)) * 100)
 
 
-def step_3sigma_lsb(p, m):
+def step_3sigma_lsb(p, m, span=RANGE_20U):
     """Three sigma of the 15 to 16 step's error in LSB, where bit 4 replaces bits 3 to 0."""
-    _, legs, _ = branch_parts(p, m)
+    _, legs, _ = branch_parts(p, m, span)
     step = legs[..., BITS - 1] - legs[..., :BITS - 1].sum(axis=-1)
     return float(3 * numpy.std((step - p.unit) / p.unit))

@@ -66,6 +66,39 @@ def test_sink_ratio_spread_follows_the_area():
     assert numpy.std(sink / KNOWN.sink - 1) == pytest.approx(expected, rel=0.03)
 
 
+def test_sink_ratio_spread_in_the_5ua_range_takes_the_joined_rows():
+    # 20 reference units (R and J) against the 10 of K, where the 20 uA range has 10 against 20
+    span = tismira.RANGE_5U
+    p = dataclasses.replace(KNOWN, sink=5e-6)
+    sink = tismira.sink_current(p, tismira.draw(10000, seed=3), span)
+    unit = tismira.AVT_NFET / math.sqrt(tismira.SINK_UNIT_AREA)
+    expected = p.gm_id_sink * unit * math.sqrt(1 / 20 + 1 / 10)
+    assert numpy.std(sink / p.sink - 1) == pytest.approx(expected, rel=0.03)
+
+
+def test_one_draw_is_one_die_in_both_ranges():
+    m = tismira.nominal()
+    m.join[0, :] = 0.01  # the joining row alone shifted, 10 mV
+    low = tismira.sink_current(KNOWN, m, tismira.RANGE_20U)[0] / KNOWN.sink - 1
+    high = tismira.sink_current(KNOWN, m, tismira.RANGE_5U)[0] / KNOWN.sink - 1
+    # in the sink it lowers the current by half its share; in the reference diode it raises it
+    assert low == pytest.approx(-KNOWN.gm_id_sink * 0.005, rel=1e-9)
+    assert high == pytest.approx(KNOWN.gm_id_sink * 0.005, rel=1e-9)
+
+
+def test_disturbance_moves_a_decision_near_a_boundary():
+    main = numpy.array([[17e-6]])
+    legs = 0.2e-6 * numpy.array([[[1, 2, 4, 8, 16]]])
+    threshold = numpy.array([[20.01e-6]])  # 10 nA above code 15
+    assert tismira.search(main, legs, threshold).tolist() == [[15]]
+    # the last decision (bit 0, at code 15) sees 20 nA more, so the branch seems above
+    push = numpy.zeros((1, 1, 5))
+    push[..., 4] = 20e-9
+    assert tismira.search(main, legs, threshold, push).tolist() == [[14]]
+    push[..., 4] = -20e-9
+    assert tismira.search(main, legs, threshold, push).tolist() == [[15]]
+
+
 def test_step_spread_follows_the_unit_area():
     # 31 units in the step, each with a current sigma of gm/Id times Avt over root area
     unit_sigma = KNOWN.gm_id_unit * tismira.AVT_PFET / math.sqrt(tismira.UNIT_AREA)
