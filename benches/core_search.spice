@@ -88,10 +88,10 @@ vrange range_source 0 {range_5u * vdd}
 rrange range_source range 1k
 
 * OUTPUTS AND LOADS
-vout0 out0 0 0.6
-vout1 out1 0 0.6
-vout2 out2 0 0.6
-vout3 out3 0 0.6
+vout0 out0 0 dc 0.6 pwl(0 0.6 1m 0.6)
+vout1 out1 0 dc 0.6 pwl(0 0.6 1m 0.6)
+vout2 out2 0 dc 0.6 pwl(0 0.6 1m 0.6)
+vout3 out3 0 dc 0.6 pwl(0 0.6 1m 0.6)
 ccmp cmp 0 2f
 
 xcore iref en cal deliver az range

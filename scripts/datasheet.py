@@ -282,7 +282,7 @@ def plot_compliance():
     for corner in CORNERS:
         folder = RUNS / "corners" / "spec" / "compliance" / corner
         for branch in BRANCHES:
-            curve = read_columns(folder / f"compliance_out{branch}", ["v-sweep", f"i(vout{branch})"])
+            curve = read_columns(folder / f"compliance_out{branch}", [f"v(out{branch})", f"i(vout{branch})"])
             axis.plot(curve["v-sweep"], curve[f"i(vout{branch})"] * 1e6, color=f"C{CORNERS.index(corner)}",
                       linewidth=0.8, label=corner if branch == 0 else None)
     axis.set_xlabel("output voltage (V)")

@@ -6,19 +6,34 @@ let moves = vector(4) * 0 - 1
 let currents = vector(4) * 0 - 1
 
 * OUTPUT SWEEP AFTER TRIM
+* Each output in turn ramps from 0.3 V to vdd - 0.5 V over 1 ms of transient, the others held at
+* 0.6 V, and its move is taken against its current at 0.6 V. A DC sweep would serve as well, but
+* in the HSPICE compatibility mode that the sign-off runs ngspice in, a DC sweep solves every
+* point from scratch, which took 38 s a sweep on the core against about 1 s for the ramp. At
+* 1.2 V per ms the pin's wiring and junctions, some 65 fF, carry 0.08 nA, 0.002% of 5 uA. Each
+* output source is a pwl at 0.6 V that the ramp replaces and then restores.
 alter vcal = 0
 alter vdeliver = $&high
+setplot const
+let centre = vector(4) * 0
+op
+let centre[0] = i(vout0)
+let centre[1] = i(vout1)
+let centre[2] = i(vout2)
+let centre[3] = i(vout3)
 foreach branch 0 1 2 3
   setplot const
-  dc vout$branch 0.3 $&top 0.01
-  let moves[$branch] = (vecmax(i(vout$branch)) - vecmin(i(vout$branch))) / i(vout$branch)[30] * 100
+  alter vout$branch pwl = [ 0 0.3 1m $&top ]
+  tran 10u 1m 0 10u
+  let moves[$branch] = (vecmax(i(vout$branch)) - vecmin(i(vout$branch))) / centre[$branch] * 100
   if $?write_curves
     set wr_singlescale
     set wr_vecnames
-    wrdata compliance_out$branch i(vout$branch)
+    wrdata compliance_out$branch v(out$branch) i(vout$branch)
   end
+  alter vout$branch pwl = [ 0 0.6 1m 0.6 ]
 end
-if vecmin(moves) >= 0 & vecmin(codes) >= 0
+if vecmin(moves) >= 0 & vecmin(codes) >= 0 & vecmin(centre) > 0
   let compliance_pct = vecmax(moves)
   echo "compliance_pct = $&compliance_pct"
 end

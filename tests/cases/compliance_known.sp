@@ -49,13 +49,13 @@ rcurrent2 current2 0 1meg
 bcurrent3 current3 0 v = 14.25u + 0.2u * (1*(v(trim3_0) > 0.9) + 2*(v(trim3_1) > 0.9) + 4*(v(trim3_2) > 0.9) + 8*(v(trim3_3) > 0.9) + 16*(v(trim3_4) > 0.9))
 rcurrent3 current3 0 1meg
 bcmp cmp 0 v = 1.8 * ((v(sel0) > 0.9) * (v(current0) > 20u) + (v(sel1) > 0.9) * (v(current1) > 20u) + (v(sel2) > 0.9) * (v(current2) > 20u) + (v(sel3) > 0.9) * (v(current3) > 20u))
-vout0 out0 0 0.6
+vout0 out0 0 dc 0.6 pwl(0 0.6 1m 0.6)
 bout0 0 out0 i = output_scale * (v(deliver) > 0.9) * (v(current0) + 0.1u) * (1 + 0.01 * (v(out0) - 0.6))
-vout1 out1 0 0.6
+vout1 out1 0 dc 0.6 pwl(0 0.6 1m 0.6)
 bout1 0 out1 i = output_scale * (v(deliver) > 0.9) * (v(current1) + 0.1u) * (1 + 0.005 * (v(out1) - 0.6))
-vout2 out2 0 0.6
+vout2 out2 0 dc 0.6 pwl(0 0.6 1m 0.6)
 bout2 0 out2 i = output_scale * (v(deliver) > 0.9) * (v(current2) + 0.1u) * (1 + 0.02 * (v(out2) - 0.6))
-vout3 out3 0 0.6
+vout3 out3 0 dc 0.6 pwl(0 0.6 1m 0.6)
 bout3 0 out3 i = output_scale * (v(deliver) > 0.9) * (v(current3) + 0.1u) * (1 + 0.0 * (v(out3) - 0.6))
 .include benches/measure/trim_search.spice
 .include benches/measure/compliance.spice
