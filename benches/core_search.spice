@@ -8,6 +8,10 @@
 .include cells/tismira_steer.spice
 .include cells/tismira_comparator.spice
 
+* Every operating point of the search needs gmin stepping from the start, so the first plain
+* Newton attempt is skipped; it saved a fifth of the compliance run with the same figures.
+.option noopiter
+
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
 iref 0 iref 10u
