@@ -6,6 +6,8 @@ import subprocess
 import sys
 import time
 
+import numpy
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import tismira  # noqa: E402
 
@@ -13,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "model" / "blocks.spice"
 CORE = ROOT / "benches" / "core_search.spice"
 SEARCH = ROOT / "benches" / "measure" / "trim_search.spice"
+DELIVERY = ROOT / "benches" / "measure" / "delivery.spice"
 LEAVES = ("tismira_biasgen", "tismira_refsink", "tismira_bypass", "tismira_array", "tismira_steer", "tismira_comparator")
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 FAILURE = re.compile(r"\b(error|fatal|failed|abort\w*|not available|no such|transient op)\b", re.I)
@@ -35,8 +38,10 @@ class BenchError(Exception):
 
 # NGSPICE
 
-def deck(title, header, netlist, body):
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+def deck(title, header, netlist, body, range_5u):
+    """A deck on the sign-off's header and netlist. The range comes last, because the header's
+    .param lines come before the body's own default and the last .param wins."""
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n.param range_5u={range_5u}\n.end\n"
 
 
 def simulate(name, text, folder):
@@ -79,8 +84,9 @@ def branch_mean(values, name):
     return sum(values[f"{name}{branch}"] for branch in range(tismira.BRANCHES)) / tismira.BRANCHES
 
 
-def parameters(values):
-    """Model parameters from the block runs, averaged over the four branches, and checked."""
+def parameters(values, span=tismira.RANGE_20U):
+    """Model parameters from the block runs, averaged over the four branches, and checked against
+    the range's scale."""
     mean = {name: branch_mean(values, name) for name in BRANCH_VALUES}
     units = sum(tismira.LEG_UNITS)
     shift, step, supply = values["shift"], values["step"], values["supply"]
@@ -111,7 +117,7 @@ def parameters(values):
             gm_id_sink=math.log((1 + PIN_STEP) / (1 - PIN_STEP)) / (values["pin_up"] - values["pin_down"]),
             load_gain=abs(values["trip_shift_up"] - values["trip_shift_down"]) / (2 * shift),
         )
-        result.check()
+        result.check(span)
     except (ZeroDivisionError, ValueError) as failure:
         raise BenchError(f"block parameters: {failure}") from None
     return result
@@ -133,7 +139,8 @@ def search_body():
         if match:
             line = f".include {ROOT / match[1]}"
         core.append(line)
-    return "\n".join(core) + "\n.control\nset num_threads=1\n.endc\n" + SEARCH.read_text()
+    return ("\n".join(core) + "\n.control\nset num_threads=1\n.endc\n" + SEARCH.read_text()
+            + DELIVERY.read_text())
 
 
 def environment():
@@ -141,9 +148,49 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
-    if float(os.environ.get("SIGNOFF_RANGE_5U", "0")) != 0:
-        raise BenchError("the model covers the 20 uA range only")
-    return {name: os.environ[name] for name in names}
+    result = {name: os.environ[name] for name in names}
+    result["range_5u"] = range_select(os.environ.get("SIGNOFF_RANGE_5U", "0"))
+    return result
+
+
+def range_select(text):
+    """0 or 1 from the deck parameter range_5u, which signoff gives as a number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"range_5u = {text!r} is not a number") from None
+    if value not in (0, 1):
+        raise BenchError(f"range_5u = {text} selects no range")
+    return int(value)
+
+
+# SEARCH RESULTS
+
+def search_results(output):
+    """The codes that the DC trim search found and the output currents delivered at them, A."""
+    names = tuple(f"{name}{branch}" for name in ("code", "output") for branch in range(tismira.BRANCHES))
+    found = read_values(output, names)
+    codes = [found[f"code{branch}"] for branch in range(tismira.BRANCHES)]
+    if any(code != int(code) for code in codes):
+        raise BenchError(f"codes {codes} are not whole numbers")
+    return [int(code) for code in codes], [found[f"output{branch}"] for branch in range(tismira.BRANCHES)]
+
+
+# ERROR AT 0.6 V
+
+def error_agreement(p, span, codes, currents):
+    """Each branch's error from the range's target at 0.6 V, from the transistors' output currents
+    and from the model with no mismatch at the same codes, and the largest difference in points."""
+    currents = numpy.asarray(currents, dtype=float)
+    if currents.shape != (tismira.BRANCHES,) or not numpy.all(numpy.isfinite(currents)):
+        raise BenchError(f"{tismira.BRANCHES} output currents expected, got {currents.tolist()}")
+    if numpy.any(currents <= 0):
+        raise BenchError(f"output currents {currents.tolist()} must be positive, sourced into the pins")
+    main, legs, half = tismira.branch_parts(p, tismira.nominal(), span)
+    model = tismira.output_current(p, main, legs, half, numpy.array([codes]))[0]
+    transistor_pct = (currents - span.target) / span.target * 100
+    model_pct = (model - span.target) / span.target * 100
+    return transistor_pct, model_pct, tismira.worst(model_pct - transistor_pct)
 
 
 def write_draws(path, prediction):
@@ -162,26 +209,26 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     header = pathlib.Path(env["SIGNOFF_HEADER"]).resolve()
     netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
+    range_5u = env["range_5u"]
+    span = tismira.RANGE_5U if range_5u else tismira.RANGE_20U
 
     # BLOCK RUNS AND THE MODEL
-    output = simulate("blocks", deck("Tismira model block runs", header, netlist, BLOCKS.read_text()), folder)
-    values = read_values(output, BLOCK_VALUES)
+    text = deck("Tismira model block runs", header, netlist, BLOCKS.read_text(), range_5u)
+    values = read_values(simulate("blocks", text, folder), BLOCK_VALUES)
     if abs(values["supply"] - float(env["SIGNOFF_VDD"])) > 1e-6:
         raise BenchError(f"block runs at {values['supply']} V, corner at {env['SIGNOFF_VDD']} V")
-    p = parameters(values)
-    typical = tismira.predict(p, tismira.nominal())
-    spread = tismira.predict(p, tismira.draw())
+    p = parameters(values, span)
+    typical = tismira.predict(p, tismira.nominal(), span)
+    spread = tismira.predict(p, tismira.draw(), span)
     model_codes = [int(code) for code in typical.codes[0]]
 
     # TRANSISTOR SEARCH
-    output = simulate("search", deck("Tismira DC trim search for the model", header, netlist, search_body()), folder)
-    found = read_values(output, tuple(f"code{branch}" for branch in range(tismira.BRANCHES)))
-    codes = [int(found[f"code{branch}"]) for branch in range(tismira.BRANCHES)]
-    if any(codes[branch] != found[f"code{branch}"] for branch in range(tismira.BRANCHES)):
-        raise BenchError(f"codes {list(found.values())} are not whole numbers")
+    text = deck("Tismira DC trim search for the model", header, netlist, search_body(), range_5u)
+    codes, currents = search_results(simulate("search", text, folder))
 
     # FIGURES
     error = tismira.code_error(model_codes, codes)
+    transistor_pct, model_pct, agreement = error_agreement(p, span, codes, currents)
     write_draws(folder / "draws.csv", spread)
     current = p.main + model_codes[0] * p.unit + p.half
     print(f"code_error = {error}")
@@ -192,7 +239,7 @@ def main():
     print(f"error_pct = {tismira.worst(typical.error_pct):.4f}")
     print(f"yield_pct = {tismira.yield_pct(spread):.2f}")
     print(f"worst_error_pct = {tismira.worst(spread.error_pct):.4f}")
-    print(f"step_3sigma_lsb = {tismira.step_3sigma_lsb(p, tismira.draw()):.4f}")
+    print(f"step_3sigma_lsb = {tismira.step_3sigma_lsb(p, tismira.draw(), span):.4f}")
     print(f"draw_code_min = {spread.codes.min()}")
     print(f"draw_code_max = {spread.codes.max()}")
     print(f"compliance_pct = {tismira.compliance_pct(p, values['supply'], current):.4f}")
@@ -200,6 +247,11 @@ def main():
     print(f"unit_ua = {p.unit * 1e6:.5f}")
     print(f"sink_ua = {p.sink * 1e6:.5f}")
     print(f"rout_mohm = {p.output_resistance / 1e6:.3f}")
+    for branch in range(tismira.BRANCHES):
+        print(f"error{branch}_pct = {transistor_pct[branch]:.4f}")
+    for branch in range(tismira.BRANCHES):
+        print(f"model_error{branch}_pct = {model_pct[branch]:.4f}")
+    print(f"error_agreement_pp = {agreement:.4f}")
     print(f"model bench: {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
 

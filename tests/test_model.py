@@ -230,12 +230,3 @@ def test_bench_without_signoff_environment_fails():
     assert result.returncode != 0
     assert "code_error" not in result.stdout
 
-
-def test_bench_in_the_5_ua_range_fails(monkeypatch, tmp_path):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        monkeypatch.setenv(name, str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_RANGE_5U", "1.0")
-    with pytest.raises(bench.BenchError, match="20 uA range only"):
-        bench.environment()
-    monkeypatch.setenv("SIGNOFF_RANGE_5U", "0")
-    assert bench.environment()["SIGNOFF_DIR"] == str(tmp_path)

@@ -9,13 +9,19 @@ import mismatch  # noqa: E402
 import record  # noqa: E402
 
 CORNER = {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -20}
+WIDE, LOW = record.RANGES
+
+
+def known_row(span=WIDE, name="model_command_known.log", corner=CORNER):
+    return record.corner_row(corner, span, (CASES / name).read_text())
 
 
 # CORNER RECORD
 
 def test_corner_row_known_answer():
-    row = record.corner_row(CORNER, 0, (CASES / "model_command_known.log").read_text())
+    row = known_row()
     assert "failure" not in row
+    assert row["range"] == "20u"
     assert row["code_error"] == 1
     assert record.codes(row, "model_code") == "14 14 14 14"
     assert record.codes(row, "code") == "14 14 15 14"
@@ -23,30 +29,76 @@ def test_corner_row_known_answer():
     assert row["worst_error_pct"] == 1.1611
     assert (row["draw_code_min"], row["draw_code_max"]) == (7, 22)
     assert row["step_3sigma_lsb"] == 0.3796
+    assert row["error_agreement_pp"] == 0.0330
+
+
+def test_corner_row_in_the_5ua_range():
+    row = known_row(LOW, "model_command_known_5u.log")
+    assert "failure" not in row
+    assert row["range"] == "5u"
+    assert record.codes(row, "code") == "15 15 16 15"
+    assert row["error_agreement_pp"] == 0.0142
+    assert row["worst_error_pct"] == 2.6104
+
+
+def test_run_folders_of_both_ranges():
+    assert record.run_folder("ss_cold", WIDE) == "ss_cold"
+    assert record.run_folder("ss_cold", LOW) == "ss_cold_range_5u_1"
+
+
+def test_render_puts_each_range_in_its_own_table():
+    rows = [known_row(), known_row(LOW, "model_command_known_5u.log")]
+    for order in (rows, rows[::-1]):
+        text = record.render(order)
+        wide, low = text.index("The 20 uA range\n---"), text.index("The 5 uA range\n---")
+        assert wide < low
+        assert text.index("     - 14 14 15 14") < low < text.index("     - 15 15 16 15")
+        assert text.index("     - 0.033\n") < low < text.index("     - 0.014\n")
+        assert "Every corner's run completed in both ranges." in text
 
 
 def test_render_keeps_failed_corners():
-    good = record.corner_row(CORNER, 0, (CASES / "model_command_known.log").read_text())
-    bad = record.corner_row(dict(CORNER, name="ff_hot"), 1, "model ff_hot: the command of bench model exited with 1\n")
-    for rows in ([good, bad], [bad, good]):
+    good = known_row()
+    bad = record.corner_row(dict(CORNER, name="ff_hot"), WIDE, "model bench: not set: SIGNOFF_DIR\n")
+    low = known_row(LOW, "model_command_known_5u.log")
+    for rows in ([good, bad, low], [low, bad, good]):
         text = record.render(rows)
-        assert "failed: signoff sim exited with 1 (model ff_hot: the command of bench model exited with 1)" in text
-        assert "The run failed at ff_hot" in text
+        assert "     - failed: model bench: not set: SIGNOFF_DIR\n" in text
+        assert "The run failed at ff_hot (20u)" in text
         assert "     - 14 14 15 14" in text
         assert "     - 99.87" in text
         assert "     - 7 to 22" in text
         assert "     - 0.380" in text
+        assert "     - 99.62" in text
+
+
+def test_columns_and_figures_agree():
+    assert len(record.FIGURES) == len(set(record.FIGURES))
+    assert "error_agreement_pp" in record.FIGURES
+    head = record.table([known_row()]).split("   * - ")[1]
+    assert head.count("     - ") == len(record.COLUMNS) + 1
+
+
+def test_corner_row_without_log_fails():
+    row = record.corner_row(CORNER, LOW, None)
+    assert row["failure"] == "no command.log"
 
 
 def test_corner_row_missing_figure_fails():
     text = (CASES / "model_command_known.log").read_text().replace("worst_error_pct = ", "worst_pct = ")
-    row = record.corner_row(CORNER, 0, text)
+    row = record.corner_row(CORNER, WIDE, text)
     assert "worst_error_pct" in row["failure"]
+
+
+def test_corner_row_missing_agreement_fails():
+    text = (CASES / "model_command_known_5u.log").read_text().replace("error_agreement_pp = 0.0142\n", "")
+    row = record.corner_row(CORNER, LOW, text)
+    assert "error_agreement_pp" in row["failure"]
 
 
 def test_corner_row_garbled_figure_fails():
     text = (CASES / "model_command_known.log").read_text().replace("yield_pct = 99.87", "yield_pct = 99.8.7")
-    row = record.corner_row(CORNER, 0, text)
+    row = record.corner_row(CORNER, WIDE, text)
     assert "yield_pct" in row["failure"]
 
 

@@ -1,13 +1,17 @@
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
 iref 0 iref 10u
+rref iref 0 100meg
+cref iref 0 5p
 ven en 0 {vdd}
 vcal cal 0 {vdd}
 vdeliver deliver 0 0
 vaz az 0 {vdd}
 
 * BIAS AND SINK
-vrange range 0 0
+* range_5u = 1 selects the 5 uA range.
+.param range_5u=0
+vrange range 0 {range_5u * vdd}
 xbias iref vbnc vbp vbpc en range vdd 0 tismira_biasgen
 xsink iref vbnc sense cal range vdd 0 tismira_refsink
 vsense sense 0 0.6
