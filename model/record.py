@@ -62,7 +62,7 @@ codes with no mismatch against a DC trim search on the transistors of the analog
 netlist. The code error is the largest difference between the two on any branch, and the
 specification allows one code. The error agreement is the largest difference on any branch between
 the model's error at 0.6 V with the half-LSB leg on and the transistors', at the codes of the DC
-search, and the project's limit is 0.15 points.
+search, and the row model_error_agreement allows 0.15 points in each range.
 
 The yield comes from the model alone, over {tismira.DRAWS:,} draws of the threshold mismatch of every
 matched device with a fixed seed ({tismira.SEED}). One draw is one die in both ranges. A draw passes
