@@ -167,6 +167,24 @@ Testbenches
   stopped at 4 us, with the seed option set to each sample's. The full runs after the fix are in
   Corners at the crossings, Quiet supply.
 
+- **Compliance runs ten times slower under the sign-off.** The compliance bench took 10 to 19 s
+  alone at tt, but 100 to 250 s in each of the 44 runs of the fresh-clone sign-off of 8782b25, the
+  larger part of CI's 32 minutes. The sign-off runs ngspice in its HSPICE compatibility mode ("hs
+  a" in every run log), in which a DC sweep solves each point as a new operating point. This core
+  needs dynamic gmin stepping for each one, so the four 0.01 V output sweeps took 38 s each, where
+  outside that mode they start each point from the last. The copy of the sign-off's run deck took
+  159 s with ``set ngbehavior=hsa`` and 19 s without it, with the same figures. The sweep is now a
+  1 ms transient ramp of each output, with each output's move taken against its current at 0.6 V
+  from one operating point: 18 s a run at tt under the sign-off, compliance 0.41167% against
+  0.411573% (20 uA) and 0.33741% against 0.336926% (5 uA) before. The trim search's operating
+  points now also skip the plain Newton attempt, which failed on every one (``.option noopiter``),
+  which took the run to 14 s with the same figures.
+- **The 5 uA block runs took the 20 uA default.** A command bench includes the sign-off's header
+  at the top of its own deck, so the header's ``.param range_5u=1`` came before the block deck's
+  own default ``.param range_5u=0``, and the default won: the tt block runs in the 5 uA range gave
+  a sink of 19.98 uA. The bench now appends the range's value after the deck's body. It was found
+  from the header before a figure was recorded, and confirmed with that one run.
+
 5 uA range
 ----------
 
