@@ -7,6 +7,7 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import decision  # noqa: E402
 import tismira  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -172,6 +173,15 @@ def main():
     typical = tismira.predict(p, tismira.nominal())
     spread = tismira.predict(p, tismira.draw())
     model_codes = [int(code) for code in typical.codes[0]]
+
+    # DECISION UNDER THE SUPPLY AGGRESSOR
+    measured = decision.run(folder, header, netlist, p.unit, simulate)
+    decided = tismira.predict(p, tismira.draw(), disturbance=decision.draws(measured.offset, measured.sigma))
+    print(f"decision_offset_na = {measured.offset * 1e9:.4f}")
+    print(f"decision_sigma_na = {measured.sigma * 1e9:.4f}")
+    print(f"yield_decided_pct = {tismira.yield_pct(decided):.2f}")
+    print(f"worst_decided_pct = {tismira.worst(decided.error_pct):.4f}")
+    print(f"decision_moved_pct = {decision.moved_pct(spread, decided):.3f}")
 
     # TRANSISTOR SEARCH
     output = simulate("search", deck("Tismira DC trim search for the model", header, netlist, search_body()), folder)
