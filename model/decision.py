@@ -26,7 +26,7 @@ SETTLE_CYCLES = 4
 # clock's 5 ns rise.
 LOGIC_DELAY = 4e-9
 SAMPLE_DELAY = 2.5e-9
-REFERENCE_LEAD = 1e-9  # sense is read just before the edge that opens the autozero switch
+REFERENCE_ADVANCE = 1e-9  # sense is read just before the edge that opens the autozero switch
 EDGE = 1e-9
 
 # STAND-IN BRANCH
@@ -279,7 +279,7 @@ def disturbance(evaluations, time, sense, below, level):
     offsets = numpy.array([evaluation.offset for evaluation in near])
     if numpy.ptp(offsets) <= 0:
         raise DecisionError("the measured decisions need at least two offsets")
-    start = at(time, sense, [evaluation.opens - REFERENCE_LEAD for evaluation in near])
+    start = at(time, sense, [evaluation.opens - REFERENCE_ADVANCE for evaluation in near])
     moves = at(time, sense, [evaluation.sample for evaluation in near]) - start
     above = at(time, below, [evaluation.sample for evaluation in near]) < level / 2
 
