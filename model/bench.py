@@ -225,7 +225,7 @@ def main():
 
     # DECISION UNDER THE SUPPLY AGGRESSOR
     measured = decision.run(folder, header, netlist, p.unit, simulate)
-    decided = tismira.predict(p, tismira.draw(), disturbance=decision.draws(measured.offset, measured.sigma))
+    decided = tismira.predict(p, tismira.draw(), span, decision.draws(measured.offset, measured.sigma))
     print(f"decision_offset_na = {measured.offset * 1e9:.4f}")
     print(f"decision_sigma_na = {measured.sigma * 1e9:.4f}")
     print(f"yield_decided_pct = {tismira.yield_pct(decided):.2f}")
