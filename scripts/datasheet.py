@@ -392,37 +392,51 @@ def plot_no_iref(data):
     save(figure, "datasheet_no_iref")
 
 
+RANGE_RUNS = (("20 uA", ""), ("5 uA", "_range_5u_1"))
+
+
 def plot_model():
+    """Histograms of the draws of `make yield`, one row of panels for each range."""
     found = {}
-    for path in sorted(ROOT.glob("build/yield/*/spec/model/*/draws.csv")):
-        corner = path.parent.name
-        if path.parts[-5] == corner:
-            found[corner] = read_draws(path)
-    if not found:
-        raise ValueError("no build/yield/CORNER/spec/model/CORNER/draws.csv: the model's draws are made by make yield")
+    for range_name, suffix in RANGE_RUNS:
+        for corner in CORNERS:
+            path = ROOT / "build" / "yield" / corner / "spec" / "model" / f"{corner}{suffix}" / "draws.csv"
+            if path.exists():
+                found[(range_name, corner)] = read_draws(path)
+    missing = [f"{corner} ({range_name})" for range_name, _ in RANGE_RUNS for corner in CORNERS
+               if (range_name, corner) not in found]
+    if missing:
+        raise ValueError(f"no draws.csv for {', '.join(missing)}: the model's draws are made by make yield")
     plot_draws(found, DOC)
 
 
 def plot_draws(found, folder):
-    order = sorted(found, key=lambda corner: (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner))
+    """found maps (range, corner) to the codes and errors of the draws."""
+    ranges = [name for name, _ in RANGE_RUNS if any(key[0] == name for key in found)]
+    if not ranges or len(ranges) != len({key[0] for key in found}):
+        raise ValueError(f"draws of unknown ranges: {sorted(found)}")
     reach = max(3.0, max(float(numpy.max(numpy.abs(errors))) for _, errors in found.values()))
-    figure, (codes_axis, errors_axis) = plt.subplots(1, 2, figsize=(9, 3.6))
-    for corner in order:
-        codes, errors = found[corner]
-        summary = model_summary(codes, errors)
-        print(f"model {corner}: {summary['draws']} draws, codes {summary['code_min']} to {summary['code_max']}, "
-              f"{summary['yield_pct']:.2f}% of draws within 2.5% on every branch, worst {summary['worst_pct']:.3f}%")
-        codes_axis.hist(codes.ravel(), bins=numpy.arange(-0.5, 32), histtype="step", label=corner)
-        errors_axis.hist(errors.ravel(), bins=numpy.linspace(-reach, reach, 61), histtype="step", label=corner)
-    codes_axis.set_xlabel("final code")
-    codes_axis.set_ylabel("branches")
-    codes_axis.legend(fontsize=8)
-    for limit in (-2.5, 2.5):
-        errors_axis.axvline(limit, color="black", linewidth=0.6, linestyle="--")
-    errors_axis.set_xlabel("error from 20 uA after trim (%)")
-    errors_axis.set_ylabel("branches")
-    errors_axis.legend(fontsize=8)
+    figure, axes = plt.subplots(len(ranges), 2, figsize=(9, 3.3 * len(ranges)), squeeze=False)
+    for (codes_axis, errors_axis), range_name in zip(axes, ranges):
+        for corner in sorted((key[1] for key in found if key[0] == range_name),
+                             key=lambda corner: (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner)):
+            codes, errors = found[(range_name, corner)]
+            summary = model_summary(codes, errors)
+            print(f"model {corner}, {range_name}: {summary['draws']} draws, codes {summary['code_min']} to "
+                  f"{summary['code_max']}, {summary['yield_pct']:.2f}% of draws within 2.5% on every branch, "
+                  f"worst {summary['worst_pct']:.3f}%")
+            codes_axis.hist(codes.ravel(), bins=numpy.arange(-0.5, 32), histtype="step", label=corner)
+            errors_axis.hist(errors.ravel(), bins=numpy.linspace(-reach, reach, 61), histtype="step", label=corner)
+        codes_axis.set_xlabel(f"final code, {range_name} range")
+        codes_axis.set_ylabel("branches")
+        codes_axis.legend(fontsize=8)
+        for limit in (-2.5, 2.5):
+            errors_axis.axvline(limit, color="black", linewidth=0.6, linestyle="--")
+        errors_axis.set_xlabel(f"error from {range_name} after trim (%)")
+        errors_axis.set_ylabel("branches")
+        errors_axis.legend(fontsize=8)
     figure.suptitle("Model, the four branches of every draw")
+    figure.tight_layout()
     save(figure, "datasheet_model", folder)
 
 

@@ -341,8 +341,14 @@ def test_draws_garbled_fails(tmp_path, garble):
 
 
 def test_draws_plot(tmp_path):
-    datasheet.plot_draws({"tt": datasheet.read_draws(CASES / "datasheet_draws.csv")}, tmp_path)
+    draws = datasheet.read_draws(CASES / "datasheet_draws.csv")
+    datasheet.plot_draws({("20 uA", "tt"): draws, ("5 uA", "tt"): draws}, tmp_path)
     assert (tmp_path / "datasheet_model.png").stat().st_size > 1000
+
+
+def test_draws_plot_refuses_an_unknown_range(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet.plot_draws({("2 uA", "tt"): datasheet.read_draws(CASES / "datasheet_draws.csv")}, tmp_path)
 
 
 # CHARACTERISTICS TABLE
