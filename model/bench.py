@@ -7,6 +7,7 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spread as spread_bench  # noqa: E402
 import tismira  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -169,8 +170,17 @@ def main():
     if abs(values["supply"] - float(env["SIGNOFF_VDD"])) > 1e-6:
         raise BenchError(f"block runs at {values['supply']} V, corner at {env['SIGNOFF_VDD']} V")
     p = parameters(values)
+
+    # MATCHING AND SPREAD WITH THE KIT'S MISMATCH
+    span = tismira.RANGES["5u" if float(os.environ.get("SIGNOFF_RANGE_5U", "0")) else "20u"]
+    levels = read_values(output, spread_bench.LEVELS)
+    outputs = [simulate(name, text, folder)
+               for name, text in spread_bench.decks(header, netlist, levels, span is tismira.RANGE_5U)]
+    measured = spread_bench.measure("".join(outputs), p, span)
+    matching = measured.matching
+
     typical = tismira.predict(p, tismira.nominal())
-    spread = tismira.predict(p, tismira.draw())
+    spread = tismira.predict(p, tismira.draw(matching=matching))
     model_codes = [int(code) for code in typical.codes[0]]
 
     # TRANSISTOR SEARCH
@@ -192,7 +202,7 @@ def main():
     print(f"error_pct = {tismira.worst(typical.error_pct):.4f}")
     print(f"yield_pct = {tismira.yield_pct(spread):.2f}")
     print(f"worst_error_pct = {tismira.worst(spread.error_pct):.4f}")
-    print(f"step_3sigma_lsb = {tismira.step_3sigma_lsb(p, tismira.draw()):.4f}")
+    print(f"step_3sigma_lsb = {tismira.step_3sigma_lsb(p, tismira.draw(matching=matching)):.4f}")
     print(f"draw_code_min = {spread.codes.min()}")
     print(f"draw_code_max = {spread.codes.max()}")
     print(f"compliance_pct = {tismira.compliance_pct(p, values['supply'], current):.4f}")
@@ -200,6 +210,7 @@ def main():
     print(f"unit_ua = {p.unit * 1e6:.5f}")
     print(f"sink_ua = {p.sink * 1e6:.5f}")
     print(f"rout_mohm = {p.output_resistance / 1e6:.3f}")
+    print("\n".join(spread_bench.report(measured, p)))
     print(f"model bench: {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
 

@@ -5,13 +5,13 @@ import numpy
 
 # PROCESS
 # Every matched device carries one random shift of its gate drive, in volts: a positive shift
-# lowers its current by gm/Id times the shift. The kit's pfet_01v8 and nfet_01v8 vary toxe, vth0,
-# voff and nfactor per device, so the current's spread at a device's own bias is a threshold term
-# and a current-factor term whose weight changes with gm/Id. Matching holds, for each kind of
-# device, the sigma of the drive shift that gives the current spread measured at that device's
-# bias and corner (an effective threshold sigma). The defaults are threshold sigmas from Avt over
-# root area, with AVT_PFET and AVT_NFET from `make mismatch` (tt, seed 1), for tests and for a
-# first look; the model bench replaces them with figures measured in its own run.
+# lowers its current by gm/Id times the shift. Matching holds, for each kind of device, the sigma
+# of the shift that gives the current spread measured at that device's own bias, corner and range
+# (an effective threshold sigma). The model bench measures it on unit devices in its own decks with
+# the kit's mismatch on. The kit's models as the sign-off loads them draw one threshold shift per
+# device over root area for pfet_01v8 and nfet_01v8, and the bench also splits each spread, from
+# two current densities, into a threshold term and a term that does not follow gm/Id. The defaults
+# are threshold sigmas from Avt over root area, for tests and a first look.
 AVT_PFET = 5.79e-3  # V um, avt_pfet_01v8_mv_um of `make mismatch` (tt, seed 1, W=2 L=5 and W=10.5 L=1)
 AVT_NFET = 3.39e-3  # V um, avt_nfet_01v8_mv_um of `make mismatch` (tt, seed 1, W=4 L=14)
 
@@ -236,6 +236,26 @@ def comparator_offset(p, m, span=RANGE_20U):
 def branch_current(main, legs, code):
     bits = (code[..., None] >> numpy.arange(BITS)) & 1
     return main + (bits * legs).sum(axis=-1)
+
+
+# SPREAD WITH VBP HELD
+SPREAD_DRAWS = 20000
+HELD = ("diode_fingers", "diode_units", "feeder", "reference", "join")  # every group that moves vbp
+
+
+def branch_spread(p, matching, span=RANGE_20U, draws=SPREAD_DRAWS, seed=SEED):
+    """Sigma in A of a branch's current at code 16 and of its 15 to 16 step, with vbp held."""
+    m = draw(draws, seed, matching)
+    m = dataclasses.replace(m, **{name: numpy.zeros_like(getattr(m, name)) for name in HELD})
+    main, legs, _ = branch_parts(p, m, span)
+    high = branch_current(main, legs, numpy.full(main.shape, START_CODE))
+    low = branch_current(main, legs, numpy.full(main.shape, START_CODE - 1))
+    return float(numpy.std(high)), float(numpy.std(high - low))
+
+
+def sink_spread(p, matching, span=RANGE_20U, draws=SPREAD_DRAWS, seed=SEED):
+    """Sigma in A of the sink's current at the trip point."""
+    return float(numpy.std(sink_current(p, draw(draws, seed, matching), span)))
 
 
 # SEARCH

@@ -140,7 +140,10 @@ alter vbit4 = $&supply
 setplot const
 op
 let sink_mid = -i(vsense)
-print sink_mid
+let vbp_mid = v(vbp)
+let vbpc_mid = v(vbpc)
+let vbnc_mid = v(vbnc)
+print sink_mid vbp_mid vbpc_mid vbnc_mid
 foreach branch 0 1 2 3
   let mid$branch = i(vd$branch)
   print mid$branch
