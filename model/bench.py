@@ -10,6 +10,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import decision  # noqa: E402
+import spread as spread_bench  # noqa: E402
 import tismira  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -215,17 +216,26 @@ def main():
 
     # BLOCK RUNS AND THE MODEL
     text = deck("Tismira model block runs", header, netlist, BLOCKS.read_text(), range_5u)
-    values = read_values(simulate("blocks", text, folder), BLOCK_VALUES)
+    output = simulate("blocks", text, folder)
+    values = read_values(output, BLOCK_VALUES)
     if abs(values["supply"] - float(env["SIGNOFF_VDD"])) > 1e-6:
         raise BenchError(f"block runs at {values['supply']} V, corner at {env['SIGNOFF_VDD']} V")
     p = parameters(values, span)
+
+    # MATCHING AND SPREAD WITH THE KIT'S MISMATCH
+    levels = read_values(output, spread_bench.LEVELS)
+    outputs = [simulate(name, text, folder)
+               for name, text in spread_bench.decks(header, netlist, levels, span is tismira.RANGE_5U)]
+    matched = spread_bench.measure("".join(outputs), p, span)
+    draws = tismira.draw(matching=matched.matching)
+
     typical = tismira.predict(p, tismira.nominal(), span)
-    spread = tismira.predict(p, tismira.draw(), span)
+    spread = tismira.predict(p, draws, span)
     model_codes = [int(code) for code in typical.codes[0]]
 
     # DECISION UNDER THE SUPPLY AGGRESSOR
     measured = decision.run(folder, header, netlist, p.unit, simulate)
-    decided = tismira.predict(p, tismira.draw(), span, decision.draws(measured.offset, measured.sigma))
+    decided = tismira.predict(p, draws, span, decision.draws(measured.offset, measured.sigma))
     print(f"decision_offset_na = {measured.offset * 1e9:.4f}")
     print(f"decision_sigma_na = {measured.sigma * 1e9:.4f}")
     print(f"yield_decided_pct = {tismira.yield_pct(decided):.2f}")
@@ -249,7 +259,7 @@ def main():
     print(f"error_pct = {tismira.worst(typical.error_pct):.4f}")
     print(f"yield_pct = {tismira.yield_pct(spread):.2f}")
     print(f"worst_error_pct = {tismira.worst(spread.error_pct):.4f}")
-    print(f"step_3sigma_lsb = {tismira.step_3sigma_lsb(p, tismira.draw(), span):.4f}")
+    print(f"step_3sigma_lsb = {tismira.step_3sigma_lsb(p, draws, span):.4f}")
     print(f"draw_code_min = {spread.codes.min()}")
     print(f"draw_code_max = {spread.codes.max()}")
     print(f"compliance_pct = {tismira.compliance_pct(p, values['supply'], current):.4f}")
@@ -262,6 +272,7 @@ def main():
     for branch in range(tismira.BRANCHES):
         print(f"model_error{branch}_pct = {model_pct[branch]:.4f}")
     print(f"error_agreement_pp = {agreement:.4f}")
+    print("\n".join(spread_bench.report(matched, p)))
     print(f"model bench: {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
 
