@@ -75,8 +75,25 @@ def test_render_keeps_failed_corners():
 def test_columns_and_figures_agree():
     assert len(record.FIGURES) == len(set(record.FIGURES))
     assert "error_agreement_pp" in record.FIGURES
-    head = record.table([known_row()]).split("   * - ")[1]
-    assert head.count("     - ") == len(record.COLUMNS) + 1
+    for _, columns in record.TABLES:
+        head = record.table([known_row()], columns).split("   * - ")[1]
+        assert head.count("     - ") == len(columns) + 1
+    assert sum(len(columns) for _, columns in record.TABLES) == len(record.COLUMNS)
+
+
+def test_render_gives_spread_and_decisions_of_each_range():
+    text = record.render([known_row(LOW, "model_command_known_5u.log"), known_row()])
+    low = text.index("The 5 uA range\n---")
+    assert text.index("     - 1.069, 0.947, 0.974") < low < text.index("     - 1.120, 0.910, 1.230")
+    assert text.index("     - -1.46, 2.57") < low < text.index("     - -0.76, 0.41")
+    assert text.index("     - 1.209\n") < low < text.index("     - 2.700\n")
+    assert text.rstrip().endswith(".. include:: yield_slips.rst")
+
+
+def test_corner_row_missing_spread_ratio_fails():
+    text = (CASES / "model_command_known.log").read_text().replace("sink_ratio = 0.9742\n", "")
+    row = record.corner_row(CORNER, WIDE, text)
+    assert "sink_ratio" in row["failure"]
 
 
 def test_corner_row_without_log_fails():
