@@ -9,15 +9,8 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import tismira  # noqa: E402
+from test_model import KNOWN  # noqa: E402  at code 15 it delivers 20.1 uA, 0.5% above 20 uA
 
-# At code 15 a branch of 17 uA with units of 0.2 uA and a half leg of 0.1 uA delivers 20.1 uA,
-# 0.5% above 20 uA; each code moves it by 1%.
-KNOWN = tismira.Parameters(
-    main=17e-6, unit=0.2e-6, half=0.1e-6, sink=20.05e-6, trip=0.6,
-    output_resistance=10e6, low_resistance=10e6, high_resistance=14e6,
-    branch_resistance=10e6, sink_resistance=20e6,
-    gm_id_main=15.0, gm_id_unit=12.0, gm_id_sink=11.1126, load_gain=0.4,
-)
 QUARTER = dataclasses.replace(KNOWN, main=4.25e-6, unit=0.05e-6, half=0.025e-6, sink=5.0125e-6)
 CURRENT_VALUES = bench.BRANCH_VALUES + ("sink", "sink_mid", "sink_up")
 
