@@ -8,13 +8,13 @@ import numpy
 import tismira
 
 # COUNTS
-# The sigma of n values is known within 1/sqrt(2(n - 1)) (one sigma). 200 devices of a kind give
-# 5.0%, ten array copies 40 branches (11%) and 40 sink copies 11%, so that a ratio, which also
-# carries the matching's 5%, leaves 0.7 to 1.4 by sampling alone only at about 3 sigma. ngspice
-# reads the kit's devices in a time that grows faster than their number, so the copies and units
-# are spread over decks of about 300 devices.
-ARRAY_DECKS = 10  # one array copy each
-SINK_DECKS = 8
+# The sigma of n values is known within 1/sqrt(2(n - 1)) (one sigma). 280 and 300 devices of a
+# kind give 4.2% and 4.1%, fourteen array copies 56 branches (9.5%) and sixty sink copies 9.2%, so
+# that a ratio, which also carries the matching's 4%, leaves 0.7 to 1.4 by sampling alone only
+# beyond 3.2 sigma. ngspice reads the kit's devices in a time that grows faster than their number,
+# so the copies and units are spread over decks of about 300 devices.
+ARRAY_DECKS = 14  # one array copy each
+SINK_DECKS = 12
 SINKS_PER_DECK = 5
 UNITS_PER_DECK = {"array": 20, "sink": 25}  # of each kind that a deck holds
 DECKS = {"array": ARRAY_DECKS, "sink": SINK_DECKS}

@@ -1,4 +1,3 @@
-import dataclasses
 import math
 import sys
 
@@ -137,7 +136,8 @@ def test_model_spread_known_answers():
 def test_a_missing_current_fails():
     text = printed(with_copies(unit_currents(), 1, 1, 1))
     lines = [line for line in text.splitlines() if not line.startswith("vm_sink_copy_3#")]
-    with pytest.raises(spread.SpreadError, match="39 of 40"):
+    count = spread.SINK_DECKS * spread.SINKS_PER_DECK
+    with pytest.raises(spread.SpreadError, match=f"{count - 1} of {count}"):
         spread.read("\n".join(lines))
 
 
@@ -222,9 +222,20 @@ def test_missing_levels_fail(tmp_path):
 
 
 def test_a_failed_operating_point_fails_the_bench(tmp_path):
-    """A current source into a capacitor has no operating point, so no current can be printed."""
-    deck = ("failed operating point\ni1 0 node 1m\nc1 node 0 1p\nvm_unit_0 node2 0 0\nr1 node2 0 1k\n"
+    """A current source into a capacitor has no operating point. ngspice then falls back on a
+    transient operating point and prints a current, so the bench must fail on the log."""
+    deck = ("no operating point\ni1 0 node 1m\nc1 node 0 1p\nvm_unit_0 node2 0 0\nr1 node2 0 1k\n"
             ".control\nset num_threads=1\nsetplot const\nop\necho spread_point bias\n"
             "print vm_unit_0#branch\n.endc\n.end\n")
-    with pytest.raises(bench.BenchError):
-        bench.simulate("failed", deck, tmp_path)
+    with pytest.raises(bench.BenchError, match="failed|transient op"):
+        bench.simulate("operating_point", deck, tmp_path)
+
+
+def test_report_prints_the_ratios_and_the_matching():
+    result = spread.measure(printed(with_copies(unit_currents(), 0.8, 1.1, 1.0)), KNOWN)
+    lines = dict(line.split(" = ") for line in spread.report(result, KNOWN))
+    assert float(lines["branch_ratio"]) == pytest.approx(0.8, abs=1e-4)
+    assert float(lines["step_ratio"]) == pytest.approx(1.1, abs=1e-4)
+    assert float(lines["spread_ratio"]) == pytest.approx(0.8, abs=1e-4)
+    assert float(lines["matching_sink_mv"]) == pytest.approx(0.5, rel=0.02)
+    assert float(lines["avt_unit_mv_um"]) == pytest.approx(2.0 * math.sqrt(10), rel=1e-3)
