@@ -160,8 +160,8 @@ def control_lines(kinds, levels, first, copies):
             for bit in range(tismira.BITS):
                 level = 0 if bit == tismira.BITS - 1 else levels["supply"]
                 lines.append(f"alter vbit{bit} = {level:.9g}")
-        # A failed operating point leaves the const plot in place, where no current can be read.
-        # echo gives six digits, too few for a spread, so every current is printed.
+        # ngspice falls back on a transient operating point when op fails, and says so in the log,
+        # which fails the bench. echo gives six digits, too few for a spread, so currents are printed.
         lines += ["setplot const", "op", f"echo spread_point {point}"]
         for kind in kinds:
             for n in range(first, first + UNITS_PER_DECK[kind.home]):
