@@ -148,6 +148,38 @@ Model
   in the pending list. By area alone, units of about 11 um2 (L=5.5) would bring it near
   0.39 LSB, which moves the array, its drawing and the vbp diode alike.
 
+- **One spread deck would not finish.** A single DC deck of the model's spread with about 7,000
+  kit devices (16 arrays, 48 sinks, 1,280 unit devices) ran for more than 10 minutes and held
+  6.7 GB without an answer: ngspice's time to read the kit's MOS instances grows faster than their
+  count (256 devices 1.6 s, 512 4.2 s, 1,024 11.9 s). The spread now runs as 26 decks of about 300
+  devices each, about 30 s in all at tt.
+- **Every spread deck drew the same mismatch.** A ``.option seed`` after the sign-off's header is
+  ignored, because ngspice keeps the first seed it reads, so each deck repeated the same draws.
+  Each deck now names its own seed, made from the header's, ahead of the header, and the reader
+  fails when unit currents repeat.
+- **Unit currents repeated at six digits.** ``echo $&vector`` prints six digits, so nearby unit
+  currents came out equal and the repeat check above failed the run. The decks print with
+  ``print`` at 12 digits.
+- **Hand reruns of a run folder drew other values.** A deck copied out of a sign-off run folder and
+  run by hand read the kit twice as slowly and drew other mismatch and aggressor values: CI's tt
+  sample 12 gave codes 18, 17, 18, 17 instead of 16, 17, 16, 14, and a decision deck read -1.54 nA
+  where the bench read -1.16 nA. The sign-off starts ngspice with its own start-up file
+  (``ngbehavior=hsa`` and ``ng_nomodcheck``). Reruns now point ``SPICE_USERINIT_DIR`` at it.
+- **A probe on sense drew 125 uA.** A 1 ohm probe holding the core's sense node at the trip point,
+  every branch parked, drew 125 uA (113 uA through 1 kohm). With no branch selected the steering
+  block's hold stack pulls sense to vss by design, and the probe fought it. The shared-shift deck
+  reads the sink's current from its two cascodes' drain currents instead.
+- **The decision's flip point was not bracketed.** Fixed offsets of +-2 and +-6 nA left the flip
+  point anywhere in a gap of several mV when the sigma was small (0.4 nA in the 5 uA range), about
+  1.7 nA of error in the offset. The offsets are now a scrambled grid in steps of 0.25 nA, so the
+  flip is bracketed to within 0.125 nA.
+- **The flip point moved from decision to decision.** The supply at the sampling edge moved it, so
+  1 to 3 decisions of 64 fell on the wrong side of a single threshold. The flip is now fitted as a
+  normal distribution by maximum likelihood, and its spread is added to the sigma.
+- **The decision deck lacked the aggressor's parameter.** The aggressor's lines read from the
+  calibrate bench need its ``.param aggressor`` line too, or ngspice stops with "Undefined
+  parameter [aggressor]". That line is now read with the others.
+
 Testbenches
 -----------
 
