@@ -189,6 +189,8 @@ def run(corner):
 
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    (FOLDER / "commit").write_text(commit.stdout.strip() + "\n" if commit.returncode == 0 else "unknown\n")
     rows = [row for corner in corners() for row in run(corner)]
     RECORD.write_text(render(rows))
     for row in rows:

@@ -440,6 +440,74 @@ def plot_draws(found, folder):
     save(figure, "datasheet_model", folder)
 
 
+# MODEL SECTION
+# The datasheet's model section between these two lines is written by `datasheet.py model` from
+# the command logs of `make yield`.
+MODEL_BEGIN = "<!-- model section: written by scripts/datasheet.py model from make yield -->"
+MODEL_END = "<!-- end of model section -->"
+MODEL_FIGURES = ("yield_pct", "worst_error_pct", "yield_decided_pct", "worst_decided_pct", "draw_code_min",
+                 "draw_code_max", "step_3sigma_lsb", "code_error", "error_agreement_pp", "branch_ratio",
+                 "step_ratio", "sink_ratio", "decision_offset_na", "decision_sigma_na")
+
+
+def model_runs():
+    """Figures of each run of `make yield`, by range and corner; a missing run or figure fails."""
+    runs = {}
+    for range_name, suffix in RANGE_RUNS:
+        for corner in CORNERS:
+            path = ROOT / "build" / "yield" / corner / "spec" / "model" / f"{corner}{suffix}" / "command.log"
+            if not path.exists():
+                raise ValueError(f"{path.relative_to(ROOT)} is missing: the model's runs are made by make yield")
+            figures = read_figures(path)
+            missing = [name for name in MODEL_FIGURES if name not in figures]
+            if missing:
+                raise ValueError(f"{path.relative_to(ROOT)}: no {', '.join(missing)}")
+            runs[(range_name, corner)] = figures
+    return runs
+
+
+def model_section(runs, commit):
+    lines = [MODEL_BEGIN, "",
+             f"From the model bench in `make yield` at commit {commit}, with its parameters and its matching "
+             "from runs on the sign-off netlist at each corner (array and sink extracted). Yield and worst "
+             "error are over 10,000 draws, without and with the decisions' disturbance under the supply "
+             "aggressor; the code error and the error agreement compare the model with a DC trim search on "
+             "the transistors; the spread ratios are the measured sigma of extracted copies with the kit's "
+             "mismatch on over the model's prediction.", ""]
+    lines += ["| Range | Corner | Yield | Worst error | With the decisions | Codes of the draws | "
+              "Step, 3 sigma | Code error | Error agreement | Spread ratios: branch, step, sink | Decision offset, sigma |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for range_name, _ in RANGE_RUNS:
+        for corner in CORNERS:
+            f = runs[(range_name, corner)]
+            lines.append(
+                f"| {range_name} | {corner} | {f['yield_pct']:.2f}% | {f['worst_error_pct']:.2f}% | "
+                f"{f['yield_decided_pct']:.2f}%, {f['worst_decided_pct']:.2f}% | "
+                f"{int(f['draw_code_min'])} to {int(f['draw_code_max'])} | {f['step_3sigma_lsb']:.3f} LSB | "
+                f"{int(f['code_error'])} | {f['error_agreement_pp']:.3f} points | "
+                f"{f['branch_ratio']:.2f}, {f['step_ratio']:.2f}, {f['sink_ratio']:.2f} | "
+                f"{f['decision_offset_na']:.2f} nA, {f['decision_sigma_na']:.2f} nA |")
+    lines += ["", MODEL_END]
+    return "\n".join(lines)
+
+
+def write_model_section(path, section):
+    text = pathlib.Path(path).read_text()
+    if text.count(MODEL_BEGIN) != 1 or text.count(MODEL_END) != 1 or text.index(MODEL_BEGIN) > text.index(MODEL_END):
+        raise ValueError(f"{path}: the model section's two marker lines are not there once each, in order")
+    start, end = text.index(MODEL_BEGIN), text.index(MODEL_END) + len(MODEL_END)
+    pathlib.Path(path).write_text(text[:start] + section + text[end:])
+
+
+def yield_commit():
+    """The commit that `make yield` ran on, as model/record.py wrote it."""
+    path = ROOT / "build" / "yield" / "commit"
+    commit = path.read_text().strip() if path.exists() else ""
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise ValueError(f"{path.relative_to(ROOT)} names no commit: the model's runs are made by make yield")
+    return commit
+
+
 # CHARACTERISTICS TABLE
 COMMAND_BENCHES = {"logic": "RTL in Icarus", "flow": "routed sequencer, OpenROAD"}
 WHERE = re.compile(r"(\w+)((?: \w+=[^\s=]+)*)(?: sample (\d+))?")
@@ -596,6 +664,7 @@ def main(command):
         plot_no_iref(load_run("no_iref"))
     elif command == "model":
         plot_model()
+        write_model_section(DOC / "datasheet.md", model_section(model_runs(), yield_commit()))
     elif command == "table":
         characteristics()
     else:

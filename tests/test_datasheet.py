@@ -452,3 +452,68 @@ def test_netlist_from_run_folders(tmp_path):
         datasheet.netlist_of(tmp_path)
     with pytest.raises(ValueError):
         datasheet.netlist_of(tmp_path / "missing")
+
+
+# MODEL SECTION
+
+MODEL_FIGURES = {"yield_pct": 99.5, "worst_error_pct": 1.234, "yield_decided_pct": 99.25, "worst_decided_pct": 1.5,
+                 "draw_code_min": 6, "draw_code_max": 22, "step_3sigma_lsb": 0.417, "code_error": 0,
+                 "error_agreement_pp": 0.0203, "branch_ratio": 1.12, "step_ratio": 0.97, "sink_ratio": 0.79,
+                 "decision_offset_na": -1.44, "decision_sigma_na": 1.75}
+
+
+def yield_tree(root, figures=MODEL_FIGURES, skip=None):
+    for _, suffix in datasheet.RANGE_RUNS:
+        for corner in datasheet.CORNERS:
+            folder = root / "build" / "yield" / corner / "spec" / "model" / f"{corner}{suffix}"
+            folder.mkdir(parents=True)
+            if (corner, suffix) != skip:
+                (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_model_section_known_answer(tmp_path, monkeypatch):
+    yield_tree(tmp_path)
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    section = datasheet.model_section(datasheet.model_runs(), "44e346c")
+    assert section.count("\n| 20 uA |") == 4 and section.count("\n| 5 uA |") == 4
+    assert "| 20 uA | tt | 99.50% | 1.23% | 99.25%, 1.50% | 6 to 22 | 0.417 LSB | 0 | 0.020 points | 1.12, 0.97, 0.79 | -1.44 nA, 1.75 nA |" in section
+    assert "commit 44e346c" in section
+
+
+def test_model_section_missing_run_fails(tmp_path, monkeypatch):
+    yield_tree(tmp_path, skip=("ss_hot", "_range_5u_1"))
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="ss_hot_range_5u_1"):
+        datasheet.model_runs()
+
+
+def test_model_section_missing_figure_fails(tmp_path, monkeypatch):
+    yield_tree(tmp_path, {name: value for name, value in MODEL_FIGURES.items() if name != "sink_ratio"})
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="sink_ratio"):
+        datasheet.model_runs()
+
+
+def test_model_section_replaces_only_between_its_markers(tmp_path):
+    page = tmp_path / "page.md"
+    page.write_text(f"before\n{datasheet.MODEL_BEGIN}\nold\n{datasheet.MODEL_END}\nafter\n")
+    datasheet.write_model_section(page, f"{datasheet.MODEL_BEGIN}\nnew\n{datasheet.MODEL_END}")
+    assert page.read_text() == f"before\n{datasheet.MODEL_BEGIN}\nnew\n{datasheet.MODEL_END}\nafter\n"
+
+
+@pytest.mark.parametrize("text", ["no markers\n", f"{datasheet.MODEL_END}\n{datasheet.MODEL_BEGIN}\n",
+                                  f"{datasheet.MODEL_BEGIN}\n{datasheet.MODEL_BEGIN}\n{datasheet.MODEL_END}\n"])
+def test_model_section_garbled_markers_fail(tmp_path, text):
+    page = tmp_path / "page.md"
+    page.write_text(text)
+    with pytest.raises(ValueError):
+        datasheet.write_model_section(page, "section")
+
+
+@pytest.mark.parametrize("commit", ["", "not a commit\n"])
+def test_yield_commit_must_name_one(tmp_path, monkeypatch, commit):
+    (tmp_path / "build" / "yield").mkdir(parents=True)
+    (tmp_path / "build" / "yield" / "commit").write_text(commit)
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        datasheet.yield_commit()

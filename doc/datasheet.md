@@ -247,27 +247,30 @@ times as much against 5 uA.
 
 ![Model codes and accuracy](datasheet_model.png)
 
-These figures come from the model, not from a transistor run. The model bench draws 10,000
-seeded sets of threshold mismatch at each corner and writes the final code and the error of each
-branch, and `make datasheet-model` plots them. The draws here are those of one `make yield` run
-(`build/yield/CORNER`, one `signoff sim signoff/tismira.toml model` run a corner), whose record
-is `doc/yield.rst`. The model's parameters come from block runs of the bias generator, the
-extracted array and sink, and the comparator at each corner. The model covers the 20 uA range only,
-and these draws were made on the 20 uA design before the 5 uA range was added (commit 40f3291);
-the range left the 20 uA array and sink as they were, and the model has not been rerun since.
+These figures come from the model, not from a transistor run, except the code error, the error
+agreement and the spread ratios, which hold the model to transistor runs on the same netlist. The
+model bench draws 10,000 seeded dies at each corner, each die in both ranges, with each matched
+device's current spread measured in the bench's own decks at that device's bias with the kit's
+mismatch on, and writes the final code and error of each branch; `make datasheet-model` plots the
+draws and writes the table below from the same runs of `make yield`, whose record is
+`doc/yield.rst`.
 
-| Corner | Codes | Draws within 2.5% on every branch | Worst error |
-|---|---|---|---|
-| tt | 7 to 23 | 100.00% | 1.13% |
-| ss_cold | 7 to 23 | 100.00% | 1.24% |
-| ss_hot | 8 to 21 | 100.00% | 1.08% |
-| ff_hot | 8 to 22 | 100.00% | 1.02% |
+<!-- model section: written by scripts/datasheet.py model from make yield -->
 
-Every code stays well inside 1 to 30, and the worst branch over 40,000 is 1.24% from 20 uA. The
-same runs print code_error = 0 at each corner: the model's final codes (14 at tt and ff_hot, 15
-at ss_cold and ss_hot) equal those of a DC trim search on the transistors. Three sigma of the 15
-to 16 step, where bit 4 replaces bits 3 to 0, is 0.39 LSB at tt and 0.42 LSB at ss_cold in the
-model, against the array's budget of 0.4 LSB.
+From the model bench in `make yield` at commit 44e346c, with its parameters and its matching from runs on the sign-off netlist at each corner (array and sink extracted). Yield and worst error are over 10,000 draws, without and with the decisions' disturbance under the supply aggressor; the code error and the error agreement compare the model with a DC trim search on the transistors; the spread ratios are the measured sigma of extracted copies with the kit's mismatch on over the model's prediction.
+
+| Range | Corner | Yield | Worst error | With the decisions | Codes of the draws | Step, 3 sigma | Code error | Error agreement | Spread ratios: branch, step, sink | Decision offset, sigma |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 20 uA | tt | 100.00% | 1.28% | 100.00%, 1.21% | 6 to 22 | 0.417 LSB | 0 | 0.020 points | 1.12, 0.97, 1.02 | -1.44 nA, 1.75 nA |
+| 20 uA | ss_cold | 100.00% | 1.34% | 100.00%, 1.34% | 5 to 23 | 0.453 LSB | 0 | 0.032 points | 1.12, 0.98, 1.02 | -1.46 nA, 2.57 nA |
+| 20 uA | ss_hot | 100.00% | 1.19% | 100.00%, 1.19% | 7 to 21 | 0.358 LSB | 0 | 0.022 points | 1.12, 0.97, 1.02 | -1.37 nA, 1.89 nA |
+| 20 uA | ff_hot | 100.00% | 1.18% | 100.00%, 1.18% | 7 to 21 | 0.370 LSB | 0 | 0.007 points | 1.13, 0.97, 1.02 | 1.02 nA, 2.88 nA |
+| 5 uA | tt | 100.00% | 1.45% | 100.00%, 1.45% | 8 to 23 | 0.533 LSB | 0 | 0.009 points | 1.13, 0.95, 0.79 | -0.76 nA, 0.41 nA |
+| 5 uA | ss_cold | 100.00% | 1.61% | 100.00%, 1.68% | 7 to 23 | 0.608 LSB | 0 | 0.014 points | 1.13, 0.95, 0.79 | -1.40 nA, 0.62 nA |
+| 5 uA | ss_hot | 100.00% | 1.30% | 100.00%, 1.27% | 9 to 22 | 0.453 LSB | 0 | 0.006 points | 1.13, 0.95, 0.79 | -1.11 nA, 0.46 nA |
+| 5 uA | ff_hot | 100.00% | 1.48% | 100.00%, 1.48% | 9 to 22 | 0.462 LSB | 0 | 0.027 points | 1.13, 0.98, 0.79 | 1.30 nA, 1.99 nA |
+
+<!-- end of model section -->
 
 ### Drawn core
 
