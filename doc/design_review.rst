@@ -14,8 +14,8 @@ A review of the drawn core and the completed specification read the netlists, be
 logic, flow, layout script and a finished sign-off run, and found E1 to E8 (E8 from runs on a
 scratch copy of the schematic). A review of the plan for the 5 uA range found P1 to P4, of which
 P3 bears on the 20 uA design as well. A review of done after settling and the shared bias sizing
-found no circuit fault but F1 to F10, which were repaired with the 5 uA range. E2 and E3 are open,
-and the work that closes them is the model's comparison on mismatch, which is not built yet.
+found no circuit fault but F1 to F10, which were repaired with the 5 uA range. E2, E3, E4 and E7
+were closed by the model's comparison on mismatch, in both ranges.
 
 .. list-table::
    :header-rows: 1
@@ -196,23 +196,39 @@ and the work that closes them is the model's comparison on mismatch, which is no
        parameters averaged over the branches, so an error in Avt, the vbp shift, the output
        resistance or the decision leaves model_agreement at 0.
      - Serious
-     - Open. The model bench will also compare the error at 0.6 V with the half-LSB leg on, and
-       the spread of ten or more extracted copies with the kit's mismatch on.
-     - Project rows model_error_agreement and model_spread, not built yet.
+     - The model bench also measures each branch delivering at 0.6 V at the codes of its DC search
+       and compares the model's error there (model_error_agreement), and runs 14 extracted array
+       copies and 60 extracted sink copies with the kit's mismatch on, whose sigmas of a branch at
+       code 16, of the 15 to 16 step and of the sink at the trip point it divides by the model's
+       prediction (model_spread). The kit's models as the sign-off loads them draw one threshold
+       shift per device over root area for pfet_01v8 and nfet_01v8; the bench measures each
+       device's spread at its own bias and splits off the part that does not follow gm/Id, which
+       carries less than 6% of the variance. Of the three slips tried on a copy, matching ten times
+       too small fails model_spread (11.2) and is kept as the fault model_matching_tenth; the
+       feeder's sign and a halved output resistance fail no row, because the spread holds vbp and
+       the output level sits within 0.08 V of the trip point (the model's yield record, Three slips
+       of the model).
+     - Project rows model_error_agreement and model_error_agreement_5u (0.006 to 0.032 points over
+       the corners and ranges, make yield) and model_spread (1.12 at tt), in CI now; the fault
+       model_matching_tenth.
    * - E3
      - The Avt constants are typed in from a one-off run at tt.
      - Minor
-     - Open. Avt will come from pairs of unit devices in the model bench's own run.
-     - Project row model_spread, not built yet.
+     - The matching comes from unit devices of each kind in the model bench's own decks, at every
+       corner and in both ranges, with the kit's mismatch on and the run's seed: at tt Avt is 6.2
+       mV um for the trim unit, 5.7 for the main finger and 3.8 for the sink unit, against the old
+       constants' 5.79 and 3.39. The step's 3 sigma rose from 0.387 to 0.417 LSB at tt with it.
+     - Project row model_spread, in CI now.
    * - E4
      - The array headroom bench fed iref from an ideal source, without the 100 Mohm and 5 pF of
        the other benches.
      - Minor
      - The headroom bench feeds iref through 100 Mohm and 5 pF. In runs of the bench alone,
        before the bias generator's resize, the figure moved by less than 0.1 mV (0.3145 V at
-       ff_hot, 0.2926 V at ss and 100 C). The model's block runs still use
-       an ideal source, which the model's comparison on mismatch (E2) takes up.
-     - Row stack_headroom of tismira_array (in CI now).
+       ff_hot, 0.2926 V at ss and 100 C). The model's block runs now feed iref the same way, which
+       lowered the sink and every output by about 0.07% at tt, as the transistor search already had
+       it; no code moved.
+     - Row stack_headroom of tismira_array, and the model's rows, in CI now.
    * - E5
      - startup_pin_voltage compared the pin with the corner's final vdd, while at ss_cold the
        pin reaches 1.25 V at 2.18 ms with the ramping vdd near 1.09 V.
@@ -234,9 +250,16 @@ and the work that closes them is the model's comparison on mismatch, which is no
      - The transient calibration lands one code above the DC search in 2 of 64 branch results,
        both near a code boundary.
      - Minor
-     - None needed. Both results are within the accuracy limit, and the model is held to the DC
-       search.
-     - Recorded only. The model's comparison on mismatch (E2) will show it again.
+     - The model bench runs the comparator, sink, bias generator and bypass in a transient with the
+       calibrate bench's supply aggressor and the sequencer's timing, a source a known few nA from
+       the sink standing in for the branch, and measures each decision's disturbance as a current:
+       at tt an offset of -1.44 nA (the branch seen smaller, from the dip at each clock edge) with a
+       sigma of 1.75 nA (from the random steps). The model adds draws of it to every decision. At
+       tt the block runs put each branch's code-15 current 2.64 nA above the sink, so about one
+       branch of four should land at 15 rather than 14, and one did (tt branch 0); with the
+       samples, about 1.4 such results were expected against the 2 seen. The yield stays at 100%
+       and the worst draw moves by at most 0.07 points.
+     - The model bench's decision figures (make yield), in CI as part of the model's rows.
    * - E8
      - The vbpc cascode replica XMP4 was a minimum device (0.105 um2, threshold sigma near 18 mV)
        and alone set every output cascode's margin. A -54 mV shift of its gate on a copy of the
