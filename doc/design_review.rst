@@ -258,7 +258,7 @@ were closed by the model's comparison on mismatch, in both ranges.
        tt the block runs put each branch's code-15 current 2.64 nA above the sink, so about one
        branch of four should land at 15 rather than 14, and one did (tt branch 0); with the
        samples, about 1.4 such results were expected against the 2 seen. The yield stays at 100%
-       and the worst draw moves by at most 0.07 points.
+       and the worst draw moves by at most 0.08 points.
      - The model bench's decision figures (make yield), in CI as part of the model's rows.
    * - E8
      - The vbpc cascode replica XMP4 was a minimum device (0.105 um2, threshold sigma near 18 mV)
