@@ -90,13 +90,15 @@ The 5 uA range (project rows, `at = {range_5u = 1}`), and the drawn blocks:
 | supply_rejection_5u | at most 0.5 uA/V | 0.275 uA/V | ss_cold |
 | startup_5u | at most 5 us | 5.898 us, not met (pending) | ss_hot |
 | drift_5u | at most 1.0 % | 0.3548 % | ff_hot |
-| model_agreement_5u | at most 1 code | no figure, the model covers 20 uA only (pending) | |
+| model_agreement_5u | at most 1 code | 0 code | every corner (make yield, 44e346c) |
+| model_error_agreement | at most 0.15 points | 0.032 points | ss_cold (make yield, 44e346c) |
+| model_error_agreement_5u | at most 0.15 points | 0.027 points | ff_hot (make yield, 44e346c) |
+| model_spread | 0.7 to 1.4 | 1.12 | tt (make yield, 44e346c) |
 | stack_headroom (tismira_array) | at most 0.47 V | 0.300 V | ff_hot (0.292 V at ss_hot) |
 | sink_ratio_mismatch (tismira_refsink) | sigma at most 0.25 % | 0.186 % and 0.199 % | tt, 12 samples, 20 uA and 5 uA range |
 
-startup_5u misses by 0.9 us at ss_hot and stands in the pending list with three recorded attempts,
-and model_agreement_5u fails because the model covers the 20 uA range only. Every other row of
-both ranges is met.
+startup_5u misses by 0.9 us at ss_hot and stands in the pending list with three recorded attempts.
+Every other row of both ranges is met.
 
 The supply current counts the branches that flow into the park load during calibration as the
 IP's own draw, and subtracts only what the output pins deliver at each instant. At tt it is
@@ -157,27 +159,50 @@ and the layout (schematic only).
 ## Model, logic and flow
 
 The model (`model/tismira.py`) builds each branch from its main mirror, code times the trim unit
-and the half-LSB leg, draws the threshold mismatch of every matched device from Avt over root
-area, runs the successive-approximation search against the sink with the comparator's offset,
-and moves the result from the trip point to 0.6 V through the output resistance. Its bench takes
-every parameter from block runs at the corner, on the same netlist as the sign-off, and then runs
-a DC trim search on the transistor core. The Avt figures (5.79 mV um for pfet_01v8 and 3.39 mV um
-for nfet_01v8) are printed by `make mismatch` from the kit's mismatch models at tt. `make yield`
-runs the model bench at each corner and writes `doc/yield.rst`:
+and the half-LSB leg, draws a drive shift for every matched device, runs the
+successive-approximation search against the sink with the comparator's offset and a disturbance on
+each decision, and moves the result from the trip point to 0.6 V through the output resistance. One
+draw is one die in both ranges: the 5 uA range takes the sink's joining row into the reference
+diode and the vbp diode's second section. Its bench (`model/bench.py`), at each corner and in each
+range, on the same netlist as the sign-off:
 
-| Corner | Model codes | Transistor codes | Yield over 10,000 draws | Worst draw | 15 to 16 step, 3 sigma |
-|---|---|---|---|---|---|
-| tt | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.125 % | 0.387 LSB |
-| ss_cold | 15 15 15 15 | 15 15 15 15 | 100.00 % | 1.240 % | 0.421 LSB |
-| ss_hot | 15 15 15 15 | 15 15 15 15 | 100.00 % | 1.076 % | 0.330 LSB |
-| ff_hot | 14 14 14 14 | 14 14 14 14 | 100.00 % | 1.024 % | 0.341 LSB |
+- takes every parameter from block runs of the bias generator, the extracted array and sink, and
+  the comparator, with iref through 100 Mohm and 5 pF;
+- measures the matching in decks of its own with the kit's mismatch on (the header's seed, the
+  switch set in the deck): unit devices of each kind at their own bias give each device's current
+  spread, split into a threshold term (Avt 6.2 mV um for the trim unit, 5.7 for the main finger and
+  3.8 for the sink unit at tt) and a current-factor term that carries less than 6% of the variance,
+  and 14 extracted array copies and 60 extracted sink copies give the spread of a branch at code 16,
+  of the 15 to 16 step and of the sink at the trip point, each against the model's prediction
+  (model_spread);
+- measures the comparator's decision under the calibrate bench's supply aggressor in a transient of
+  the comparator, sink, bias generator and bypass (-1.44 nA offset and 1.75 nA sigma at tt);
+- runs a DC trim search on the transistor core and measures each branch delivering at 0.6 V at
+  the codes found (model_agreement and model_error_agreement).
 
-The yield, the worst draw and the step come from the model alone, in the 20 uA range, which is the
-range the model covers. The record was made on the 20 uA design before the 5 uA range was added
-(commit 40f3291) and has not been rerun. The range left the array and the sink's 20 uA connection
-as they were, and the sign-off's model bench on this design again gives code_error 0 at every
-corner. The step at ss_cold misses the array's budget of 0.4 LSB and stands in the pending list,
-with the 5 uA range's 0.41 to 0.55 LSB from the units' gm/Id at a quarter density.
+The kit's models as the sign-off loads them draw one threshold shift per device over root area for
+pfet_01v8 and nfet_01v8. `make yield` runs the bench at each corner and writes `doc/yield.rst`,
+from which the datasheet's model section is written; at commit 44e346c:
+
+| Range | Corner | Codes, model = transistors | Error agreement | Yield over 10,000 draws | Worst draw, without and with the decisions | 15 to 16 step, 3 sigma | Spread ratios: branch, step, sink |
+|---|---|---|---|---|---|---|---|
+| 20 uA | tt | 14 14 14 14 | 0.020 points | 100.00 % | 1.281 %, 1.207 % | 0.417 LSB | 1.12, 0.97, 1.02 |
+| 20 uA | ss_cold | 15 15 15 15 | 0.032 points | 100.00 % | 1.337 %, 1.337 % | 0.453 LSB | 1.12, 0.98, 1.02 |
+| 20 uA | ss_hot | 15 15 15 15 | 0.022 points | 100.00 % | 1.187 %, 1.187 % | 0.358 LSB | 1.13, 0.97, 1.02 |
+| 20 uA | ff_hot | 15 15 15 15 | 0.007 points | 100.00 % | 1.176 %, 1.176 % | 0.370 LSB | 1.13, 0.97, 1.03 |
+| 5 uA | tt | 15 15 15 15 | 0.009 points | 100.00 % | 1.449 %, 1.449 % | 0.533 LSB | 1.13, 0.95, 0.79 |
+| 5 uA | ss_cold | 15 15 15 15 | 0.014 points | 100.00 % | 1.613 %, 1.682 % | 0.608 LSB | 1.13, 0.95, 0.79 |
+| 5 uA | ss_hot | 15 15 15 15 | 0.006 points | 100.00 % | 1.304 %, 1.274 % | 0.453 LSB | 1.13, 0.95, 0.79 |
+| 5 uA | ff_hot | 15 15 15 15 | 0.027 points | 100.00 % | 1.479 %, 1.479 % | 0.462 LSB | 1.13, 0.98, 0.79 |
+
+model_spread holds the ratio furthest from 1 at tt in the 20 uA range (1.12, between 0.7 and 1.4);
+the 5 uA range's sink ratio of 0.79 comes from the same 60 copies that give 1.02 in the 20 uA
+range, and is printed but not held by a row. The step misses the array's budget of 0.4 LSB in both
+ranges and stands in the pending list. A shift that all four branches of a die share was looked for
+over 172 DC trim searches with the kit's mismatch at tt (92 samples of the sign-off's seed and 80 of another): it
+follows the sink's ratio at the trip point with a slope of 0.98 to 1.01, the rest being each
+branch's rounding to a code, and the model's sink term already carries it. The three slips that the
+design review names and what each failed are in `doc/yield.rst`.
 
 The sequencer's testbench (`benches/logic/tismira_cal_tb.sv`) runs 30 cases around a seeded
 behavioural model of the branches, in which the comparator's answer is unknown unless exactly
@@ -206,6 +231,7 @@ The planted faults of `signoff/tismira.toml` and their catches:
 | bypass_vbpc_to_vss | the vbpc bypass capacitor's plate on vss instead of vdd | supply_rejection (11.36 uA/V at ss_cold) |
 | trim_row_wrong_bit | a trim row drawn and written with bit 3 where bit 4 belongs, so bit 4 has 12 units and bit 3 has 12; LVS matches and calibration still lands near 20 uA, at codes 4 higher | model_agreement (4 codes at every corner) |
 | cal_decision_sign | the sequencer clears a bit when the branch is below the sink | logic_bench (58 failures) |
+| model_matching_tenth | the model draws every matched device with a tenth of the measured sigma, as if Avt were ten times too small | model_spread (11.2 at tt) |
 | section_switch_polarity | the gate switch of the vbpc replica's 5 uA section wired to the inverted range, so the section is on in the 20 uA range and off in the 5 uA range | compliance_5u (2.13% at ff_hot) |
 | sink_cascode_via_missing (tismira_refsink) | a missing via on the sink's cascode | LVS of the drawn sink |
 
@@ -242,10 +268,11 @@ cycle of done (`cycles`), the worst error and the supply current. `signoff sim
 signoff/tismira.toml calibrate --corner tt --samples 0 --at range_5u=1` does the same in the 5 uA
 range.
 
-Longer runs stay outside CI and are make targets: `make yield` (the model at the four corners,
-into `doc/yield.rst`, about a minute), `make quiet-supply` (the whole circuit at ss_cold with the
+Longer runs stay outside CI and are make targets: `make yield` (the model at the four corners in
+both ranges, into `doc/yield.rst`, about two minutes a corner on two threads), `make quiet-supply` (the whole circuit at ss_cold with the
 supply aggressor off, three seeds of 14 samples, about 40 minutes on two cores, recorded in
-`doc/corners.rst`), `make mismatch` (the Avt figures), `make datasheet` and
+`doc/corners.rst`), `make mismatch` (the threshold Avt
+of the model's defaults, which its tests use; the bench measures its own), `make datasheet` and
 `make datasheet-model` (the datasheet's curves, about 8 minutes), `make logic` and `make flow`
 (the sequencer's testbenches and flow alone).
 
@@ -269,7 +296,7 @@ the design is incomplete.
 | cells/ | one SPICE subcircuit a block; tismira_analog (the analog core) and tismira (core, sequencer and kit buffers) are the levels above |
 | rtl/ | the calibration sequencer in SystemVerilog, and the wrapper that gives d_cosim one input vector and two output vectors (d_cosim takes no vector wider than 32 bits) |
 | benches/ | ngspice testbenches, each measurement in benches/measure/; the model's block runs (benches/model/), the sequencer's testbench and reset test (benches/logic/), and the configuration of the datasheet's runs outside CI (benches/datasheet.toml) |
-| model/ | the Python model, its sign-off bench, the Avt measurement and the yield record |
+| model/ | the Python model, its sign-off bench with the matching and spread decks (spread.py) and the decision run (decision.py), the one-off Avt measurement and the yield record |
 | flow/ | the OpenROAD flow script of the sequencer, its constraints and its report reader |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, the model and the report readers on inputs with known answers (cases in tests/cases/), and the planted faults' patches (tests/faults/) |
