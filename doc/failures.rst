@@ -146,7 +146,12 @@ Model
   The W=2 L=5 unit runs at a gm/Id of 13.3 /V at ss_cold against 12.3 /V at tt (from the same
   block runs), so its threshold spread of 1.83 mV moves more current. It is not fixed and stands
   in the pending list. By area alone, units of about 11 um2 (L=5.5) would bring it near
-  0.39 LSB, which moves the array, its drawing and the vbp diode alike.
+  0.39 LSB, which moves the array, its drawing and the vbp diode alike. With each device's spread
+  measured at its own bias in the model bench (``make yield`` at 44e346c) the unit's drive sigma
+  is 1.98 mV rather than 1.83 mV, and the step's 3 sigma is 0.417 LSB at tt, 0.453 LSB at ss_cold
+  and 0.533 to 0.608 LSB in the 5 uA range; 56 branches of extracted array copies with the kit's
+  mismatch on give 0.40 LSB at tt. Units of about 11 um2 are no longer enough: 0.4 LSB at ss_cold
+  in the 5 uA range needs about 2.3 times the unit's area.
 
 - **One spread deck would not finish.** A single DC deck of the model's spread with about 7,000
   kit devices (16 arrays, 48 sinks, 1,280 unit devices) ran for more than 10 minutes and held
