@@ -136,68 +136,53 @@ not narrowed. The sign-off's supply_rejection_5u row runs on the extracted array
 CPU budget of the sign-off
 --------------------------
 
-Each bench was timed at tt on one thread in a run folder with `/usr/bin/time`, with other runs on
-the machine: calibrate 71 s with the array and sink extracted and the KLU solver (94 s with the
-default sparse solver, the same figures to four digits), startup 41 s, compliance 10 s, drift 6 s,
-supply, stability and noise about 3 s each, and the model bench about 60 s. The calibrate deck
-now selects KLU, which is the cause-level change to the slowest bench: its 75 us run spends its
-time in the matrix solve of about 400 transistors and their extracted capacitances at some 18,000
-time points.
+The table gives each bench's runs in the sign-off of ``signoff/tismira.toml`` within ``.ci/run``
+on a fresh clone of commit 30e9748 (8 cores, nothing else running), with the mean and the sum of
+each run's time from its run folder (the command line's and the log's times). Each run has one
+thread and eight run at once, so each takes longer than alone: calibrate 71 s alone at tt, 103 s
+here; the model bench 52 s alone at tt, 89 s here.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs, 20 uA
-     - Runs, 5 uA
-     - One thread
-     - CPU time
+     - Runs, both ranges
+     - Mean a run
+     - Sum
    * - calibrate
-     - 16 (4 corners, 12 samples)
-     - 16
-     - 71 s
-     - 2272 s
+     - 32 (4 corners and 12 samples at tt, each range)
+     - 103 s
+     - 3282 s
    * - compliance
-     - 28 (4 corners, 12 samples at tt, 12 at ss_cold)
-     - 16 (4 corners, 12 samples at ss_cold)
-     - 10 s
-     - 440 s
+     - 44 (4 corners each range, 12 samples at tt, 12 at ss_cold, 12 at ss_cold in the 5 uA range)
+     - 18 s
+     - 771 s
+   * - model (block runs, 26 spread decks, decision transient, DC search)
+     - 8
+     - 89 s
+     - 714 s
    * - startup
-     - 4
-     - 4
-     - 41 s
-     - 328 s
+     - 8
+     - 81 s
+     - 648 s
+   * - flow
+     - 1
+     - 134 s
+     - 134 s
    * - drift
-     - 4
-     - 4
-     - 6 s
-     - 48 s
+     - 8
+     - 14 s
+     - 115 s
    * - supply, stability, noise
-     - 12
-     - 4
+     - 16
      - 3 s
-     - 48 s
-   * - model
-     - 4
-     - 4 (refused at once)
-     - 60 s
-     - 240 s
-   * - faults (supply, model, compliance and logic runs)
-     - 13
-     - 
-     - 
-     - 300 s
-   * - flow and logic
-     - 2
-     - 
-     - 170 s
-     - 170 s
+     - 42 s
 
-The sum is about 3850 s of one thread, 480 s on 8 cores. Under eight parallel runs each takes two
-to three times its idle time, so the specification's configuration takes about 17 to 24 minutes,
-and the two drawn blocks' configurations, the project's tests and the build about 4 minutes more.
-That is within 30 minutes without dropping a corner or a sample, but leaves little room for the
-four blocks still to be drawn. Measured, `.ci/run` on a fresh clone of commit 8782b25 took
-32 min 28 s on 8 cores with nothing else running: the specification's rows 1421 s, its four
-faults 419 s. Each compliance run took 1.5 to 2.5 minutes under the eight parallel runs, far more
-than its 10 s alone, so the estimate was short, and the time stands in the pending list.
+The sum is 5706 s, 713 s on 8 cores; the rows took 739 s. The five faults took 398 s, of which
+trim_row_wrong_bit, which runs the model bench at the four corners two at a time, took 395 s. With
+the build, the project's tests and the two drawn blocks' configurations, ``.ci/run`` took 21 min
+11 s. The fresh-clone run of 8782b25 had taken 32 min 28 s: its 44 compliance runs took 100 to 250 s
+each, because the sign-off runs ngspice in its HSPICE compatibility mode, in which each point of a
+DC sweep is a new operating point with gmin stepping; the compliance bench now ramps each output in
+a transient (failure notes, Testbenches). That leaves about 9 minutes for the four blocks still to be
+drawn, whose extraction will slow every transistor run.

@@ -27,7 +27,7 @@ resistance from 0.3 V to vdd - 0.5 V.
 ## Results
 
 The figures below were made on this circuit by the sign-off runs that `make check` makes, in the
-run of `.ci/run` on a fresh clone of commit 8782b25: `signoff run signoff/tismira.toml` judges each
+run of `.ci/run` on a fresh clone of commit 30e9748: `signoff run signoff/tismira.toml` judges each
 row of the specification at the four corners of `signoff/tismira.limits.toml` and the mismatch
 rows over 12 fixed-seed samples at tt (ss_cold for the compliance rows over samples), in both
 ranges, and `signoff run signoff/tismira_array.toml` and `signoff run signoff/tismira_refsink.toml`
@@ -36,8 +36,9 @@ the reference sink are their extracted layouts (capacitance only, from `layout/t
 and the bias generator, bypass, steering gates, comparator and the kit's logic cells are
 schematics, with junction areas and estimated wire and plate capacitances. The sign-off prints
 these rows as met "on the schematic", because part of each netlist is still schematic; the cells
-of each run folder show the two extracted blocks. model_agreement compares the model with a DC
-trim search on the same netlist, the logic rows come from Icarus and the flow rows from OpenROAD.
+of each run folder show the two extracted blocks. The model's rows compare the model with a DC
+trim search and with extracted copies on the same netlist, the logic rows come from Icarus and the
+flow rows from OpenROAD.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), has the figures by corner and the main curves.
 
 The 20 uA range:
@@ -51,7 +52,7 @@ The 20 uA range:
 | trim_high | at most 30 code | 15 code | ss_cold |
 | trim_low_mismatch | at least 1 code | 11 code | tt, sample 4 of 12 |
 | trim_high_mismatch | at most 30 code | 19 code | tt, sample 1 of 12 |
-| compliance | at most 1.0 % | 0.4657 % | ff_hot |
+| compliance | at most 1.0 % | 0.4658 % | ff_hot |
 | supply_rejection | at most 2.0 uA/V | 1.217 uA/V | ss_cold |
 | timing | at most 60 cycles | 53 cycles | tt |
 | supply_current | at most 100 uA | 58.49 uA | tt |
@@ -70,7 +71,7 @@ The 20 uA range:
 | startup_pin_voltage | at least 0 V | 0.3681 V | ss_cold |
 | drift | at most 1.0 % | 0.3718 % | ff_hot |
 | done_settled | at most 1.0 % | 0.2161 % | ss_cold |
-| compliance_mismatch | at most 1.0 % | 0.4749 % | ss_cold, sample 4 of 12 |
+| compliance_mismatch | at most 1.0 % | 0.4750 % | ss_cold, sample 4 of 12 |
 | sense_in_rails | at least -0.05 V | -0.01339 V | ss_hot |
 
 The 5 uA range (project rows, `at = {range_5u = 1}`), and the drawn blocks:
@@ -85,15 +86,15 @@ The 5 uA range (project rows, `at = {range_5u = 1}`), and the drawn blocks:
 | trim_high_5u_mismatch | at most 30 code | 19 code | tt, sample 5 of 12 |
 | timing_5u | at most 60 cycles | 53 cycles | tt |
 | done_settled_5u | at most 1.0 % | 0.2208 % | ss_cold |
-| compliance_5u | at most 1.0 % | 0.373 % | ff_hot |
-| compliance_5u_mismatch | at most 1.0 % | 0.3446 % | ss_cold, sample 4 of 12 |
+| compliance_5u | at most 1.0 % | 0.3735 % | ff_hot |
+| compliance_5u_mismatch | at most 1.0 % | 0.3450 % | ss_cold, sample 4 of 12 |
 | supply_rejection_5u | at most 0.5 uA/V | 0.275 uA/V | ss_cold |
 | startup_5u | at most 5 us | 5.898 us, not met (pending) | ss_hot |
 | drift_5u | at most 1.0 % | 0.3548 % | ff_hot |
-| model_agreement_5u | at most 1 code | 0 code | every corner (make yield, 44e346c) |
-| model_error_agreement | at most 0.15 points | 0.032 points | ss_cold (make yield, 44e346c) |
-| model_error_agreement_5u | at most 0.15 points | 0.027 points | ff_hot (make yield, 44e346c) |
-| model_spread | 0.7 to 1.4 | 1.12 | tt (make yield, 44e346c) |
+| model_agreement_5u | at most 1 code | 0 code | every corner |
+| model_error_agreement | at most 0.15 points | 0.0321 points | ss_cold |
+| model_error_agreement_5u | at most 0.15 points | 0.0271 points | ff_hot |
+| model_spread | 0.7 to 1.4 | 1.123 | tt |
 | stack_headroom (tismira_array) | at most 0.47 V | 0.300 V | ff_hot (0.292 V at ss_hot) |
 | sink_ratio_mismatch (tismira_refsink) | sigma at most 0.25 % | 0.186 % and 0.199 % | tt, 12 samples, 20 uA and 5 uA range |
 
@@ -133,11 +134,13 @@ margins at ss_cold and 1.47 V and the codes below the supply range. The 20 uA ra
 between 1.55 and 1.50 V at ss_cold, where the sense steering gate runs out of drive, and that
 shortfall stands in the pending list.
 
-`.ci/run` on a fresh clone of commit 8782b25 took 32 min 28 s on 8 cores with nothing else
-running, of which the rows of `signoff/tismira.toml` took 1421 s and its four faults 419 s. That
-is over the 30 minutes that CI aims at, and stands in the pending list. The rows that are not met, and
-the parts of the specification and the architecture that are not built yet, are listed in
-`signoff/pending`, which CI prints.
+`.ci/run` on a fresh clone of commit 30e9748 took 21 min 11 s on 8 cores with nothing else
+running, of which the rows of `signoff/tismira.toml` took 739 s and its five faults 398 s, within
+the 30 minutes that CI aims at. The fresh-clone run of 8782b25 had taken 32 min 28 s, because the
+compliance bench's DC sweeps ran ten times slower under the sign-off's HSPICE compatibility mode
+than alone; the bench now ramps each output in a transient (`doc/failures.rst`, Testbenches). The
+rows that are not met, and the parts of the specification and the architecture that are not built
+yet, are listed in `signoff/pending`, which CI prints.
 
 The plots below are the calibrate runs at ss_cold in each range of the fresh-clone sign-off of
 8782b25, with the array and the sink extracted (made by `scripts/waveform.py ss_cold

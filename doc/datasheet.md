@@ -14,7 +14,7 @@ Every figure below names the run that made it, and says whether it comes from th
 from the extracted layout or from the model. In every transistor run quoted here the output array
 and the reference sink are their extracted layouts (capacitance only), and the bias generator,
 bypass, steering gates, comparator and the kit's logic cells are schematics. No figure here comes
-from the model, except in the section of that name and the row model_agreement.
+from the model, except in the section of that name and the model's rows.
 
 ## Block diagram
 
@@ -112,7 +112,7 @@ at the slow Liberty (ss, -40 C, 1.60 V) and its worst hold slack 0.184 ns at the
 ## Electrical characteristics
 
 The table gives each row of the specification and the project's own rows, in both ranges, from
-the sign-off run of `signoff/tismira.toml` within `.ci/run` on a fresh clone of commit 8782b25
+the sign-off run of `signoff/tismira.toml` within `.ci/run` on a fresh clone of commit 30e9748
 (figures in `build/signoff/tismira/spec/values.csv` of that clone). Typical is the tt figure, or
 the mean of the 12 fixed-seed mismatch samples for the mismatch rows (at tt, and at ss_cold for
 the compliance rows over samples). The rows of the 5 uA range run the same benches with
@@ -120,8 +120,8 @@ range_5u high. Each entry in the netlist column was read from the cells of the b
 folders in that run. The `values.csv` file itself marks every transistor figure "schematic",
 because part of each netlist is still schematic, and so does not tell the extracted blocks apart.
 The logic and flow rows are single runs that the sign-off files under tt. startup_5u is not met
-and model_agreement_5u has no figure, because the model covers the 20 uA range only; both stand in
-the pending list. The table is printed by `build/venv/bin/python scripts/datasheet.py table`.
+and stands in the pending list. The model's rows compare the model with transistor runs on the
+same netlist, at every corner in both ranges, and model_spread at tt. The table is printed by `build/venv/bin/python scripts/datasheet.py table`.
 
 | Row | Unit | Limit | Minimum | Typical | Maximum | Over | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ the pending list. The table is printed by `build/venv/bin/python scripts/datashe
 | trim_high | code | at most 30 | 14 | 14 | 15 | the four corners | array and sink extracted |
 | trim_low_mismatch | code | at least 1 | 11 | 13.5 (mean) | 18 | 12 samples at tt | array and sink extracted |
 | trim_high_mismatch | code | at most 30 | 13 | 16 (mean) | 19 | 12 samples at tt | array and sink extracted |
-| compliance | % | at most 1 | 0.3316 | 0.4116 | 0.4657 | the four corners | array and sink extracted |
+| compliance | % | at most 1 | 0.3316 | 0.4117 | 0.4658 | the four corners | array and sink extracted |
 | supply_rejection | uA/V | at most 2 | 0.6922 | 0.819 | 1.217 | the four corners | array and sink extracted |
 | timing | cycles | at most 60 | 53 | 53 | 53 | the four corners | array and sink extracted |
 | supply_current | uA | at most 100 | 58.49 | 58.49 | 58.49 | tt | array and sink extracted |
@@ -151,8 +151,9 @@ the pending list. The table is printed by `build/venv/bin/python scripts/datashe
 | startup_pin_voltage | V | at least 0 | 0.3681 | 0.7368 | 1.098 | the four corners | array and sink extracted |
 | drift | % | at most 1 | 0.01339 | 0.07961 | 0.3718 | the four corners | array and sink extracted |
 | done_settled | % | at most 1 | 0.1373 | 0.158 | 0.2161 | the four corners | array and sink extracted |
-| compliance_mismatch | % | at most 1 | 0.3031 | 0.3745 (mean) | 0.4749 | 12 samples at ss_cold | array and sink extracted |
+| compliance_mismatch | % | at most 1 | 0.3032 | 0.3746 (mean) | 0.475 | 12 samples at ss_cold | array and sink extracted |
 | sense_in_rails | V | at least -0.05 | -0.01339 | -0.008969 | -0.006237 | the four corners | array and sink extracted |
+| model_spread |  | at least 0.7 and at most 1.4 | 1.123 | 1.123 | 1.123 | tt | model against the transistors, array and sink extracted |
 | accuracy_5u | % | at most 2.5 | 0.1326 | 0.1326 | 0.4496 | the four corners, 5 uA range | array and sink extracted |
 | accuracy_5u_mismatch | % | at most 2.5 | 0.2168 | 0.6037 (mean) | 0.933 | 12 samples at tt, 5 uA range | array and sink extracted |
 | trim_low_5u | code | at least 1 | 15 | 15 | 15 | the four corners, 5 uA range | array and sink extracted |
@@ -161,12 +162,14 @@ the pending list. The table is printed by `build/venv/bin/python scripts/datashe
 | trim_high_5u_mismatch | code | at most 30 | 15 | 17.33 (mean) | 19 | 12 samples at tt, 5 uA range | array and sink extracted |
 | timing_5u | cycles | at most 60 | 53 | 53 | 53 | the four corners, 5 uA range | array and sink extracted |
 | done_settled_5u | % | at most 1 | 0.1579 | 0.1844 | 0.2208 | the four corners, 5 uA range | array and sink extracted |
-| compliance_5u | % | at most 1 | 0.2457 | 0.3369 | 0.373 | the four corners, 5 uA range | array and sink extracted |
-| compliance_5u_mismatch | % | at most 1 | 0.2849 | 0.3098 (mean) | 0.3446 | 12 samples at ss_cold, 5 uA range | array and sink extracted |
+| compliance_5u | % | at most 1 | 0.2461 | 0.3374 | 0.3735 | the four corners, 5 uA range | array and sink extracted |
+| compliance_5u_mismatch | % | at most 1 | 0.2853 | 0.3102 (mean) | 0.345 | 12 samples at ss_cold, 5 uA range | array and sink extracted |
 | supply_rejection_5u | uA/V | at most 0.5 | 0.196 | 0.2294 | 0.275 | the four corners, 5 uA range | array and sink extracted |
 | startup_5u | us | at most 5 | 4.254 | 4.634 | 5.898 | the four corners, 5 uA range | array and sink extracted |
 | drift_5u | % | at most 1 | 0.03896 | 0.09642 | 0.3548 | the four corners, 5 uA range | array and sink extracted |
-| model_agreement_5u | code | at most 1 | no figure, pending |  |  |  |  |
+| model_agreement_5u | code | at most 1 | 0 | 0 | 0 | the four corners, 5 uA range | model against the transistors, array and sink extracted |
+| model_error_agreement | points | at most 0.15 | 0.0072 | 0.0203 | 0.0321 | the four corners | model against the transistors, array and sink extracted |
+| model_error_agreement_5u | points | at most 0.15 | 0.0058 | 0.0091 | 0.0271 | the four corners, 5 uA range | model against the transistors, array and sink extracted |
 
 ## Curves
 
