@@ -87,7 +87,7 @@ def test_render_gives_spread_and_decisions_of_each_range():
     assert text.index("     - 1.069, 0.947, 0.974") < low < text.index("     - 1.120, 0.910, 1.230")
     assert text.index("     - -1.46, 2.57") < low < text.index("     - -0.76, 0.41")
     assert text.index("     - 1.209\n") < low < text.index("     - 2.700\n")
-    assert text.rstrip().endswith(record.SLIPS.read_text().rstrip())
+    assert text.rstrip().endswith(record.NOTES.read_text().rstrip())
 
 
 def test_corner_row_missing_spread_ratio_fails():
