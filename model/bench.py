@@ -205,6 +205,12 @@ def write_draws(path, prediction):
 
 # MAIN
 
+def print_branches(form, values):
+    """One figure line for each branch, form taking the branch and its value."""
+    for branch in range(tismira.BRANCHES):
+        print(form.format(branch, values[branch]))
+
+
 def main():
     start = time.monotonic()
     env = environment()
@@ -252,10 +258,8 @@ def main():
     write_draws(folder / "draws.csv", spread)
     current = p.main + model_codes[0] * p.unit + p.half
     print(f"code_error = {error}")
-    for branch in range(tismira.BRANCHES):
-        print(f"model_code{branch} = {model_codes[branch]}")
-    for branch in range(tismira.BRANCHES):
-        print(f"code{branch} = {codes[branch]}")
+    print_branches("model_code{} = {}", model_codes)
+    print_branches("code{} = {}", codes)
     print(f"error_pct = {tismira.worst(typical.error_pct):.4f}")
     print(f"yield_pct = {tismira.yield_pct(spread):.2f}")
     print(f"worst_error_pct = {tismira.worst(spread.error_pct):.4f}")
@@ -267,10 +271,8 @@ def main():
     print(f"unit_ua = {p.unit * 1e6:.5f}")
     print(f"sink_ua = {p.sink * 1e6:.5f}")
     print(f"rout_mohm = {p.output_resistance / 1e6:.3f}")
-    for branch in range(tismira.BRANCHES):
-        print(f"error{branch}_pct = {transistor_pct[branch]:.4f}")
-    for branch in range(tismira.BRANCHES):
-        print(f"model_error{branch}_pct = {model_pct[branch]:.4f}")
+    print_branches("error{}_pct = {:.4f}", transistor_pct)
+    print_branches("model_error{}_pct = {:.4f}", model_pct)
     print(f"error_agreement_pp = {agreement:.4f}")
     print("\n".join(spread_bench.report(matched, p)))
     print(f"model bench: {time.monotonic() - start:.1f} s", file=sys.stderr)
