@@ -230,8 +230,8 @@ def main():
 
     # MATCHING AND SPREAD WITH THE KIT'S MISMATCH
     levels = read_values(output, spread_bench.LEVELS)
-    outputs = [simulate(name, text, folder)
-               for name, text in spread_bench.decks(header, netlist, levels, span is tismira.RANGE_5U)]
+    outputs = [simulate(name, spread_text, folder)
+               for name, spread_text in spread_bench.decks(header, netlist, levels, range_5u)]
     matched = spread_bench.measure("".join(outputs), p, span)
     draws = tismira.draw(matching=matched.matching)
 
@@ -240,7 +240,7 @@ def main():
     model_codes = [int(code) for code in typical.codes[0]]
 
     # DECISION UNDER THE SUPPLY AGGRESSOR
-    measured = decision.run(folder, header, netlist, p.unit, simulate)
+    measured = decision.run(folder, header, netlist, p.unit, span, values["supply"], simulate)
     decided = tismira.predict(p, draws, span, decision.draws(measured.offset, measured.sigma))
     print(f"decision_offset_na = {measured.offset * 1e9:.4f}")
     print(f"decision_sigma_na = {measured.sigma * 1e9:.4f}")

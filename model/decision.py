@@ -292,24 +292,18 @@ def disturbance(evaluations, time, sense, below, level):
     return Disturbance(float(shifts.mean()), sigma, float(sensitivity), threshold, spread, len(near), misread)
 
 
-def run(folder, header, netlist, unit, simulate):
-    """The decision run at the corner and in the range of the sign-off run, through the model
-    bench's simulate, and its measurement."""
+def run(folder, header, netlist, unit, span, level, simulate):
+    """The decision run at the corner of the sign-off run, in the range span and on a supply of
+    level V, through the model bench's simulate, and its measurement."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise DecisionError("PDK_ROOT is not set")
-    try:
-        range_5u = float(os.environ.get("SIGNOFF_RANGE_5U", "0"))
-    except ValueError:
-        raise DecisionError(f"SIGNOFF_RANGE_5U = {os.environ['SIGNOFF_RANGE_5U']!r}") from None
-    span = tismira.RANGE_5U if range_5u else tismira.RANGE_20U
+    if not (math.isfinite(level) and level > 0):
+        raise DecisionError(f"supply {level!r} V must be positive")
     evaluations = schedule(unit)
+    range_5u = 1 if span is tismira.RANGE_5U else 0
     text = (f"Tismira comparator decision under the supply aggressor\n.include {header}\n.include {netlist}\n"
-            f"{body(evaluations, 1 if range_5u else 0, span.target, pdk_root)}\n.end\n")
-    try:
-        level = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise DecisionError("SIGNOFF_VDD is not set to a number") from None
+            f"{body(evaluations, range_5u, span.target, pdk_root)}\n.end\n")
     path = pathlib.Path(folder) / WAVEFORM
     if path.exists():
         path.unlink()

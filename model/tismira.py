@@ -65,7 +65,6 @@ class Range:
 
 RANGE_20U = Range("20u", 20e-6, 1, ("reference",), ("sink", "join"), 1)
 RANGE_5U = Range("5u", 5e-6, DIODE_SECTIONS, ("reference", "join"), ("sink",), COMPARATOR_LOADS)
-RANGES = {"20u": RANGE_20U, "5u": RANGE_5U}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -281,7 +280,7 @@ def search(main, legs, threshold, disturbance=None):
 @dataclasses.dataclass(frozen=True)
 class Prediction:
     codes: numpy.ndarray  # draws x branches
-    error_pct: numpy.ndarray  # draws x branches, output at 0.6 V against 20 uA
+    error_pct: numpy.ndarray  # draws x branches, output at 0.6 V against the range's target
 
 
 def predict(p, m, span=RANGE_20U, disturbance=None):

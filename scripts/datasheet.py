@@ -392,18 +392,26 @@ def plot_no_iref(data):
     save(figure, "datasheet_no_iref")
 
 
-RANGE_RUNS = (("20 uA", ""), ("5 uA", "_range_5u_1"))
+sys.path.insert(0, str(ROOT / "model"))
+import record  # noqa: E402
+
+YIELD_RANGES = {f"{span.target * 1e6:g} uA": span for span in record.RANGES}
+
+
+def yield_run(range_name, corner):
+    """The folder of one run of the model bench in `make yield`."""
+    return ROOT / "build" / "yield" / corner / "spec" / "model" / record.run_folder(corner, YIELD_RANGES[range_name])
 
 
 def plot_model():
     """Histograms of the draws of `make yield`, one row of panels for each range."""
     found = {}
-    for range_name, suffix in RANGE_RUNS:
+    for range_name in YIELD_RANGES:
         for corner in CORNERS:
-            path = ROOT / "build" / "yield" / corner / "spec" / "model" / f"{corner}{suffix}" / "draws.csv"
+            path = yield_run(range_name, corner) / "draws.csv"
             if path.exists():
                 found[(range_name, corner)] = read_draws(path)
-    missing = [f"{corner} ({range_name})" for range_name, _ in RANGE_RUNS for corner in CORNERS
+    missing = [f"{corner} ({range_name})" for range_name in YIELD_RANGES for corner in CORNERS
                if (range_name, corner) not in found]
     if missing:
         raise ValueError(f"no draws.csv for {', '.join(missing)}: the model's draws are made by make yield")
@@ -412,7 +420,7 @@ def plot_model():
 
 def plot_draws(found, folder):
     """found maps (range, corner) to the codes and errors of the draws."""
-    ranges = [name for name, _ in RANGE_RUNS if any(key[0] == name for key in found)]
+    ranges = [name for name in YIELD_RANGES if any(key[0] == name for key in found)]
     if not ranges or len(ranges) != len({key[0] for key in found}):
         raise ValueError(f"draws of unknown ranges: {sorted(found)}")
     reach = max(3.0, max(float(numpy.max(numpy.abs(errors))) for _, errors in found.values()))
@@ -453,9 +461,9 @@ MODEL_FIGURES = ("yield_pct", "worst_error_pct", "yield_decided_pct", "worst_dec
 def model_runs():
     """Figures of each run of `make yield`, by range and corner; a missing run or figure fails."""
     runs = {}
-    for range_name, suffix in RANGE_RUNS:
+    for range_name in YIELD_RANGES:
         for corner in CORNERS:
-            path = ROOT / "build" / "yield" / corner / "spec" / "model" / f"{corner}{suffix}" / "command.log"
+            path = yield_run(range_name, corner) / "command.log"
             if not path.exists():
                 raise ValueError(f"{path.relative_to(ROOT)} is missing: the model's runs are made by make yield")
             figures = read_figures(path)
@@ -477,7 +485,7 @@ def model_section(runs, commit):
     lines += ["| Range | Corner | Yield | Worst error | With the decisions | Codes of the draws | "
               "Step, 3 sigma | Code error | Error agreement | Spread ratios: branch, step, sink | Decision offset, sigma |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for range_name, _ in RANGE_RUNS:
+    for range_name in YIELD_RANGES:
         for corner in CORNERS:
             f = runs[(range_name, corner)]
             lines.append(

@@ -463,11 +463,11 @@ MODEL_FIGURES = {"yield_pct": 99.5, "worst_error_pct": 1.234, "yield_decided_pct
 
 
 def yield_tree(root, figures=MODEL_FIGURES, skip=None):
-    for _, suffix in datasheet.RANGE_RUNS:
+    for range_name, span in datasheet.YIELD_RANGES.items():
         for corner in datasheet.CORNERS:
-            folder = root / "build" / "yield" / corner / "spec" / "model" / f"{corner}{suffix}"
+            folder = root / "build" / "yield" / corner / "spec" / "model" / datasheet.record.run_folder(corner, span)
             folder.mkdir(parents=True)
-            if (corner, suffix) != skip:
+            if (corner, range_name) != skip:
                 (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
@@ -481,7 +481,7 @@ def test_model_section_known_answer(tmp_path, monkeypatch):
 
 
 def test_model_section_missing_run_fails(tmp_path, monkeypatch):
-    yield_tree(tmp_path, skip=("ss_hot", "_range_5u_1"))
+    yield_tree(tmp_path, skip=("ss_hot", "5 uA"))
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     with pytest.raises(ValueError, match="ss_hot_range_5u_1"):
         datasheet.model_runs()

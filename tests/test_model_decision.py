@@ -179,25 +179,34 @@ def test_sink_reading_known_and_bad():
             decision.check_sink(output, 20e-6)
 
 
-@pytest.mark.parametrize("name, value", [("PDK_ROOT", None), ("SIGNOFF_VDD", None), ("SIGNOFF_VDD", "1.8V"),
-                                         ("SIGNOFF_RANGE_5U", "high")])
-def test_run_without_its_environment_fails(tmp_path, monkeypatch, name, value):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_RANGE_5U", "0")
-    if value is None:
-        monkeypatch.delenv(name, raising=False)
-    else:
-        monkeypatch.setenv(name, value)
+@pytest.mark.parametrize("level", [None, 0.0, float("nan")])
+def test_run_without_its_environment_fails(tmp_path, monkeypatch, level):
+    if level is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+        level = 1.8
 
     def simulate(name, text, folder):
         raise AssertionError("no simulation without the environment")
 
     with pytest.raises(decision.DecisionError):
-        decision.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.2e-6, simulate)
+        decision.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.2e-6,
+                     tismira.RANGE_20U, level, simulate)
 
 
-def test_run_without_a_waveform_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+@pytest.mark.parametrize("span, level", [(tismira.RANGE_20U, "range_5u=0"), (tismira.RANGE_5U, "range_5u=1")])
+def test_run_sets_the_range_of_its_span(tmp_path, span, level):
+    decks = []
+
+    def simulate(name, text, folder):
+        decks.append(text)
+        return f"decision_sink = {span.target:g}\n"
+
+    with pytest.raises(decision.DecisionError, match="waveform"):
+        decision.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.2e-6, span, 1.8, simulate)
+    assert f".param {level}" in decks[0]
+
+
+def test_run_without_a_waveform_fails(tmp_path):
     (tmp_path / "decision.txt").write_text((CASES / "decision_known.txt").read_text())
 
     def simulate(name, text, folder):
@@ -205,7 +214,8 @@ def test_run_without_a_waveform_fails(tmp_path, monkeypatch):
         return "decision_sink = 2.0e-05\n"
 
     with pytest.raises(decision.DecisionError, match="waveform"):
-        decision.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.2e-6, simulate)
+        decision.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.2e-6,
+                     tismira.RANGE_20U, 1.8, simulate)
 
 
 def test_bad_unit_fails():
