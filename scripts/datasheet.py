@@ -277,20 +277,26 @@ def save(figure, name, folder=DOC):
     print(f"wrote {path} ({size} kB)")
 
 
-def plot_compliance():
+def compliance_curve(path, branch):
+    """Output voltage and current of one output's ramp, as the compliance bench writes it."""
+    curve = read_columns(path, ["time", f"v(out{branch})", f"i(vout{branch})"])
+    return curve[f"v(out{branch})"], curve[f"i(vout{branch})"]
+
+
+def plot_compliance(runs=RUNS, folder=DOC):
     figure, axis = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
-        folder = RUNS / "corners" / "spec" / "compliance" / corner
+        run = runs / "corners" / "spec" / "compliance" / corner
         for branch in BRANCHES:
-            curve = read_columns(folder / f"compliance_out{branch}", [f"v(out{branch})", f"i(vout{branch})"])
-            axis.plot(curve["v-sweep"], curve[f"i(vout{branch})"] * 1e6, color=f"C{CORNERS.index(corner)}",
+            voltage, current = compliance_curve(run / f"compliance_out{branch}", branch)
+            axis.plot(voltage, current * 1e6, color=f"C{CORNERS.index(corner)}",
                       linewidth=0.8, label=corner if branch == 0 else None)
     axis.set_xlabel("output voltage (V)")
     axis.set_ylabel("output current (uA)")
     axis.set_title("Outputs after trim, array and sink extracted")
     axis.legend()
     axis.grid(True, linewidth=0.3)
-    save(figure, "datasheet_compliance")
+    save(figure, "datasheet_compliance", folder)
 
 
 def plot_supply():

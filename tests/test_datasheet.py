@@ -517,3 +517,36 @@ def test_yield_commit_must_name_one(tmp_path, monkeypatch, commit):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     with pytest.raises(ValueError):
         datasheet.yield_commit()
+
+
+# COMPLIANCE CURVES
+
+def test_compliance_curve_known_answer():
+    # the ramp from 0.3 V to 1.3 V, 20 uA at 0.6 V falling by 0.1% per volt
+    voltage, current = datasheet.compliance_curve(CASES / "compliance_ramp.txt", 0)
+    assert voltage[0] == pytest.approx(0.3) and voltage[-1] == pytest.approx(1.3)
+    assert current[3] == pytest.approx(20e-6)
+    assert (current[0] - current[-1]) / current[3] == pytest.approx(0.001, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", [("v(out0)           i(vout0)", "i(vout0)           v(out0)"),
+                                    (" time ", " v-sweep ")])
+def test_compliance_curve_garbled_fails(tmp_path, garble):
+    with pytest.raises(ValueError):
+        datasheet.compliance_curve(garbled(tmp_path, "compliance_ramp.txt", garble), 0)
+
+
+def test_compliance_curve_of_another_branch_fails():
+    with pytest.raises(ValueError):
+        datasheet.compliance_curve(CASES / "compliance_ramp.txt", 1)
+
+
+def test_compliance_plot(tmp_path):
+    text = (CASES / "compliance_ramp.txt").read_text()
+    for corner in datasheet.CORNERS:
+        run = tmp_path / "runs" / "corners" / "spec" / "compliance" / corner
+        run.mkdir(parents=True)
+        for branch in datasheet.BRANCHES:
+            (run / f"compliance_out{branch}").write_text(text.replace("out0", f"out{branch}"))
+    datasheet.plot_compliance(tmp_path / "runs", tmp_path)
+    assert (tmp_path / "datasheet_compliance.png").stat().st_size > 1000

@@ -183,10 +183,12 @@ at the same corner.
 
 ![Output current against output voltage](datasheet_compliance.png)
 
-Each output is trimmed by a DC trim search and then swept from 0.3 V to vdd - 0.5 V, in the 20 uA
-range. The largest move is 0.466% at ff_hot (0.412% at tt, 0.381% at ss_cold, 0.332% at ss_hot),
-with code 15 at ff_hot. Made by the compliance bench of `build/datasheet/corners`. The 5 uA range
-and the mismatch samples are in the table above.
+Each output is trimmed by a DC trim search and then ramped from 0.3 V to vdd - 0.5 V over 1 ms of
+transient, in the 20 uA range. The largest move is 0.466% at ff_hot (0.412% at tt, 0.381% at
+ss_cold, 0.332% at ss_hot), with code 15 at ff_hot. Made by the compliance bench of
+`build/datasheet/corners` at commit cb403ec (`signoff sim benches/datasheet.toml compliance --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/datasheet/corners`), array and sink
+extracted. The 5 uA range and the mismatch samples are in the table above.
 
 ### Supply rejection against frequency
 
