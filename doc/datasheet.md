@@ -95,9 +95,18 @@ calibrate run at tt, in which rst_n rises at 2.2 us.
 | 51 | calibration cascodes open, comparator and sink switch off (cal falls) | 52.5 us |
 | 53 | done rises | 54.5 us |
 
-A second rst_n pulse restarts the search from code 16. done waits two cycles after cal falls
-because switching the sink off drops its mirror into triode, and the gate charge that this pulls
-from the iref node dips every output for about a microsecond (see "Outputs at done").
+rst_n and en must both rise only once vdd is within 1.62 to 1.98 V and the reference flows into
+iref, because the codes are searched once, at the supply of that moment, and then held. A search
+below the supply range can land on wrong codes while done still rises at cycle 53. In the 20 uA
+range at ss_cold, the calibrate runs of the whole circuit with the array and sink extracted
+(commit 3152fcc, Corners at the crossings, "Below the supply range") gave codes 16 to 18 and an
+output 2.61% high at 1.50 V, and codes 18 to 21 and an output 5.22% high at 1.47 V. A power-on
+reset that can release below 1.62 V on a slow supply ramp must therefore be followed by a second
+rst_n pulse once vdd is in range, which restarts the search from code 16.
+
+done waits two cycles after cal falls because switching the sink off drops its mirror into
+triode, and the gate charge that this pulls from the iref node dips every output for about a
+microsecond (see "Outputs at done").
 
 The sequencer passes a self-checking testbench of 30 cases in Icarus (`benches/logic/`) around a
 seeded behavioural model of the branches. It checks done at cycle 53 and the codes in both ranges,
