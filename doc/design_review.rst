@@ -357,8 +357,8 @@ were closed by the model's comparison on mismatch, in both ranges.
      - The knee of the codes below the supply range was recorded nowhere.
      - Minor
      - Codes and compliance against vdd from 1.62 V down to 1.40 V at ss_cold, in both ranges.
-       The 20 uA codes move between 1.55 and 1.50 V (code 20 and 5.2% at 1.47 V, in the pending
-       list); the 5 uA range holds its codes to 1.40 V.
+       The 20 uA codes move between 1.55 and 1.50 V (code 20 at 1.47 V, and codes 18 to 21 with
+       5.22% in the calibrate run, in the pending list); the 5 uA range holds its codes to 1.40 V.
      - The low-supply section of doc/corners.rst, outside CI.
    * - F8
      - The array's configuration did not run its headroom row at ss_hot.

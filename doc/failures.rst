@@ -275,9 +275,10 @@ Testbenches
 - **20 uA calibration fails below 1.50 V at ss_cold.** At 1.47 V the sense steering gate's NMOS
   sees 0.789 V of gate against a 0.791 V threshold and carries 2.5 of the branch's 20 uA, the
   PMOS the rest, which lifts the branch drain to 1.29 V and drops the calibration cascode 110 mV
-  into triode. The branch reads low, is trimmed up (code 20) and delivers 5.2% high. The knee lies
-  between 1.55 and 1.50 V, inside the 150 mV below the range that the bias generator is sized
-  for, so it stands in the pending list. The 5 uA range holds its codes to 1.40 V.
+  into triode. The branch reads low, is trimmed up (code 20 in the DC search, 18 to 21 in the
+  calibrate run) and delivers up to 5.22% high. The knee lies between 1.55 and 1.50 V, inside the
+  150 mV below the range that the bias generator is sized for, so it stands in the pending list.
+  The 5 uA range holds its codes to 1.40 V.
 - **Icarus refused a time reversal in the 5 uA calibrate run at ss_cold.** The range pin's buffer,
   powered by the ramping supply, crossed the input bridge's threshold at 1.02 us, and the analog
   solver then stepped back 0.16 ns behind that logic event, which d_cosim's Icarus interface
