@@ -154,7 +154,7 @@ their current, cal falls at 52.5 us and they step to their full value, and done 
 
 ![Calibrate run at ss_cold, 20 uA range](doc/calibrate_ss_cold.png)
 
-![Calibrate run at ss_cold, 5 uA range](doc/calibrate_ss_cold_5u.png)
+![Calibrate run at ss_cold, 5 uA range](doc/calibrate_ss_cold_range_5u_1.png)
 
 `doc/calibrate_tt.png` is the same plot at tt from the first whole circuit, before the repairs
 and the layout (schematic only).
