@@ -222,9 +222,9 @@ The outputs are trimmed at 27 C by a DC trim search at tt (20 uA range) and then
 
 The whole circuit at ss_cold in the 20 uA range, from the calibrate run of the fresh-clone
 sign-off of 8782b25 (array and sink extracted), rerun with more nodes saved and plotted by
-`scripts/waveform.py`. The same run in the 5 uA range is `calibrate_ss_cold_range_5u_1.png`. The sense node
-leaves the trip point at each evaluate cycle, up when the branch is above the sink and down when
-it is below, and the autozero cycle brings it back. cal falls at cycle 51, done rises at cycle 53
+`scripts/waveform.py`. The same run in the 5 uA range is `calibrate_ss_cold_range_5u_1.png`.
+The sense node leaves the trip point at each evaluate cycle, up when the branch is above the sink
+and down when it is below, and the autozero cycle brings it back. cal falls at cycle 51, done rises at cycle 53
 (54.5 us), and the outputs settle at 20.06 uA with code 15 on every branch.
 
 ### Outputs at done
